@@ -1,0 +1,62 @@
+# ============================================================================
+# Makefile                      whalepump build, simulation and checks
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+LIBERTY  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CONFIG   := signoff/whalepump.toml
+SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
+
+.PHONY: all sequencer test test-python test-rtl sim signoff check clean
+
+all: sequencer
+
+# ----------------------------------------------------------------------------
+# Sequencer: RTL to kit cells to a SPICE netlist
+# ----------------------------------------------------------------------------
+
+sequencer: build/sequencer.spice
+
+build/sequencer.v: rtl/sequencer.sv rtl/synth.ys
+	@mkdir -p build
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/sequencer_synth.log -c rtl/synth.ys
+
+build/sequencer.spice: build/sequencer.v scripts/verilog_to_spice.py
+	$(PYTHON) scripts/verilog_to_spice.py build/sequencer.v $(HD_SPICE) -o $@
+
+# ----------------------------------------------------------------------------
+# Tests of the project's own code
+# ----------------------------------------------------------------------------
+
+test: test-python test-rtl
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-rtl:
+	@mkdir -p build
+	iverilog -g2012 -o build/sequencer_tb.vvp tests/sequencer_tb.sv rtl/sequencer.sv
+	vvp -n build/sequencer_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Main simulation: regulation at typical, with a plot of both rails
+# ----------------------------------------------------------------------------
+
+sim: sequencer
+	signoff sim $(CONFIG) regulate --corner tt --samples 0
+	$(PYTHON) scripts/plot_rails.py $(SIMDIR)/regulate.dat doc/regulate_tt.png \
+	    --title "regulate at tt, schematic (make sim)"
+
+# ----------------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------------
+
+signoff: sequencer
+	signoff run $(CONFIG)
+
+check: test signoff
+
+clean:
+	rm -rf build

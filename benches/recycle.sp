@@ -1,0 +1,87 @@
+whalepump recycle: free running, no load, recycling on then off
+* ============================================================================
+* recycle.sp                    plate-driver charge with and without recycling
+* ============================================================================
+
+.param iload=0
+.include benches/bench_common.inc
+
+* REG_OFF runs every phase; REC_EN falls at 2 us
+Ven     en_src     0  pwl(0 0 40n 0 40.3n {vdd})
+Ren     en_src     en       100
+Vstby   stby_src   0  0
+Rstby   stby_src   stby     100
+Vrec    rec_src    0  pwl(0 {vdd} 2u {vdd} 2.0003u 0)
+Rrec    rec_src    rec_en   100
+Vregoff regoff_src 0  {vdd}
+Rregoff regoff_src reg_off  100
+
+* ----------------------------------------------------------------------------
+* Gate-charge companion
+* ----------------------------------------------------------------------------
+* A second set of the level shifters and the switch array, driven in the
+* free-running pattern, with VH and the VBB-side shifter supply fed from their
+* own sources at the free-running rail levels. Their charge per cycle is the
+* switch-gate charge that the pumps must refill from VDRV.
+Vqvh    qvh    0  3.45
+Vqvbbg  qvbbg  0  -1.65
+Vqvpp   qvpp   0  3.45
+Vqvbb   qvbb   0  -1.65
+Vqmid   qmid   0  {vdd/2}
+Vqvdd   qvdd   0  {vdd}
+
+Vq_off1 q_off1_src 0 pulse({vdd} 0 100n 0.3n 0.3n 24.7n 100n)
+Vq_off2 q_off2_src 0 pulse({vdd} 0 150n 0.3n 0.3n 24.7n 100n)
+Vq_chg1 q_chg1_src 0 pulse(0 {vdd} 150n 0.3n 0.3n 24.7n 100n)
+Vq_chg2 q_chg2_src 0 pulse(0 {vdd} 100n 0.3n 0.3n 24.7n 100n)
+Vq_out1 q_out1_src 0 pulse(0 {vdd} 100n 0.3n 0.3n 24.7n 100n)
+Vq_out2 q_out2_src 0 pulse(0 {vdd} 150n 0.3n 0.3n 24.7n 100n)
+Vq_gnd1 q_gnd1_src 0 pulse(0 {vdd} 150n 0.3n 0.3n 24.7n 100n)
+Vq_gnd2 q_gnd2_src 0 pulse(0 {vdd} 100n 0.3n 0.3n 24.7n 100n)
+
+Rq_off1 q_off1_src q_off1 100
+Rq_off2 q_off2_src q_off2 100
+Rq_chg1 q_chg1_src q_chg1 100
+Rq_chg2 q_chg2_src q_chg2 100
+Rq_out1 q_out1_src q_out1 100
+Rq_out2 q_out2_src q_out2 100
+Rq_gnd1 q_gnd1_src q_gnd1 100
+Rq_gnd2 q_gnd2_src q_gnd2 100
+
+Xq_chg1 q_chg1 qpcg1 qvdd qvh 0 level_shift_hi
+Xq_chg2 q_chg2 qpcg2 qvdd qvh 0 level_shift_hi
+Xq_off1 q_off1 qpog1 qvdd qvh 0 level_shift_hi
+Xq_off2 q_off2 qpog2 qvdd qvh 0 level_shift_hi
+Xq_gnd1 q_gnd1 qngg1 qvdd qvbbg 0 level_shift_lo
+Xq_gnd2 q_gnd2 qngg2 qvdd qvbbg 0 level_shift_lo
+Xq_out1 q_out1 qnog1 qvdd qvbbg 0 level_shift_lo
+Xq_out2 q_out2 qnog2 qvdd qvbbg 0 level_shift_lo
+
+Xq_core qmid qmid qmid qmid qpt1 qpt2 qnt1 qnt2 qpw1 qpw2
++ qpcg1 qpcg2 qpog1 qpog2 qngg1 qngg2 qnog1 qnog2 0 qvdd 0 qvdd
++ qvpp qvbb qvdd qvdd 0 switch_array
+
+* rails near their free-running levels
+.ic v(vpp)=3.45 v(vbb)=-1.65 v(xdut.vh)=3.45
+
+.control
+set num_threads=1
+save vpp vbb i(vvdrv) i(vqvh) i(vqvbbg)
+tran 1n 3.6u
+
+* switch-gate charge per cycle over ten cycles of the companion
+meas tran qvh_total integ i(vqvh) from=1u to=2u
+meas tran qvbb_total integ i(vqvbbg) from=1u to=2u
+let qgate_vh = -qvh_total / 10 * 1e12
+let qgate_vbb = qvbb_total / 10 * 1e12
+let qgate = qgate_vh + qgate_vbb
+echo "qgate_vh_pc = $&qgate_vh"
+echo "qgate_vbb_pc = $&qgate_vbb"
+echo "qgate_pc = $&qgate"
+
+let idrv = -i(vvdrv)
+set wr_singlescale
+set wr_vecnames
+wrdata recycle.dat idrv
+.endc
+.end

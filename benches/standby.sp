@@ -1,0 +1,34 @@
+whalepump standby: clock divided by four, 5 uA loads
+* ============================================================================
+* standby.sp                    standby supply current over whole transfers
+* ============================================================================
+
+.param iload=5u
+.include benches/bench_common.inc
+
+Ven     en_src     0  pwl(0 0 40n 0 40.3n {vdd})
+Ren     en_src     en       100
+Vstby   stby_src   0  {vdd}
+Rstby   stby_src   stby     100
+Vrec    rec_src    0  {vdd}
+Rrec    rec_src    rec_en   100
+Vregoff regoff_src 0  0
+Rregoff regoff_src reg_off  100
+
+.ic v(vpp)=3.05 v(vbb)=-1.05 v(xdut.vh)=3.05
+
+.control
+set num_threads=1
+save vpp vbb vdd i(vvdd) i(vvdrv) xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out2
+tran 1n 14u
+
+let idd = -(i(vvdd) + i(vvdrv))
+let p_off1 = v(xdut.p_off1)
+let p_off2 = v(xdut.p_off2)
+let n_out1 = v(xdut.n_out1)
+let n_out2 = v(xdut.n_out2)
+set wr_singlescale
+set wr_vecnames
+wrdata standby.dat idd p_off1 p_off2 n_out1 n_out2 vdd
+.endc
+.end

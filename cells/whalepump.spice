@@ -1,0 +1,99 @@
+* ============================================================================
+* whalepump.spice               dual-rail transfer-gate supply, top level
+* ============================================================================
+* Wire and plate loads below are estimated from the planned geometry: metal 3
+* at 12.4 aF/um2 and 41 aF/um edge for the bottom plates, junction and well
+* areas for the switched wells. The drawn core will replace them.
+
+.subckt whalepump VDD VDRV VSS VPP VBB VREF CLK EN STBY REC_EN REG_OFF
+
+* ----------------------------------------------------------------------------
+* Phase sequencer, kit standard cells on VDD
+* ----------------------------------------------------------------------------
+Xseq CLK EN STBY REC_EN REG_OFF vpp_high vbb_low cmp_clk
++ p_up1 p_dn1 p_up2 p_dn2 p_chg1 p_chg2 p_off1 p_off2 p_rec p_lock
++ n_up1 n_dn1 n_up2 n_dn2 n_gnd1 n_gnd2 n_out1 n_out2 n_rec
++ VDD VSS sequencer
+
+* ----------------------------------------------------------------------------
+* Bottom-plate drivers, on VDRV
+* ----------------------------------------------------------------------------
+Xdrv_p1 p_up1 p_dn1 pb1 VDRV VSS plate_driver
+Xdrv_p2 p_up2 p_dn2 pb2 VDRV VSS plate_driver
+Xdrv_n1 n_up1 n_dn1 nb1 VDRV VSS plate_driver
+Xdrv_n2 n_up2 n_dn2 nb2 VDRV VSS plate_driver
+
+* recycling gates, on VDRV so that their charge is counted against recycling
+Xrec_p1 p_rec VSS VSS VDRV VDRV prec_b sky130_fd_sc_hd__inv_2
+Xrec_p2 prec_b VSS VSS VDRV VDRV prec sky130_fd_sc_hd__inv_2
+Xrec_n1 n_rec VSS VSS VDRV VDRV nrec_b sky130_fd_sc_hd__inv_2
+Xrec_n2 nrec_b VSS VSS VDRV VDRV nrec sky130_fd_sc_hd__inv_2
+
+* ----------------------------------------------------------------------------
+* Boosted drive and level shifters
+* ----------------------------------------------------------------------------
+Xboost p_lock vh VDD VPP VSS boost_supply
+
+Xls_chg1 p_chg1 pcg1 VDD vh VSS level_shift_hi
+Xls_chg2 p_chg2 pcg2 VDD vh VSS level_shift_hi
+Xls_off1 p_off1 pog1 VDD vh VSS level_shift_hi
+Xls_off2 p_off2 pog2 VDD vh VSS level_shift_hi
+
+Xls_gnd1 n_gnd1 ngg1 VDD VBB VSS level_shift_lo
+Xls_gnd2 n_gnd2 ngg2 VDD VBB VSS level_shift_lo
+Xls_out1 n_out1 nog1 VDD VBB VSS level_shift_lo
+Xls_out2 n_out2 nog2 VDD VBB VSS level_shift_lo
+
+* ----------------------------------------------------------------------------
+* Switch array with flying capacitors
+* ----------------------------------------------------------------------------
+Xcore pb1 pb2 nb1 nb2 pt1 pt2 nt1 nt2 pw1 pw2
++ pcg1 pcg2 pog1 pog2 ngg1 ngg2 nog1 nog2 prec prec_b nrec nrec_b
++ VPP VBB VDD VDRV VSS switch_array
+
+* ----------------------------------------------------------------------------
+* Sensing
+* ----------------------------------------------------------------------------
+Xdiv_p VPP fb_p VSS divider_vpp
+Xdiv_n VREF fb_n VBB VSS divider_vbb
+
+Xcmp_p cmp_clk fb_p VREF vpp_high VDD VSS comparator_n
+Xcmp_n cmp_clk VSS fb_n vbb_low VDD VSS comparator_p
+
+* ----------------------------------------------------------------------------
+* Estimated plate and wire loads
+* ----------------------------------------------------------------------------
+* bottom plates: 24 or 16 units of 25.15 um square plus 100 um of feed
+Cpb1   pb1   VSS  0.31p
+Cpb2   pb2   VSS  0.31p
+Cnb1   nb1   VSS  0.21p
+Cnb2   nb2   VSS  0.21p
+
+* top-plate straps to the switches
+Cpt1   pt1  VSS  30f
+Cpt2   pt2  VSS  30f
+Cnt1   nt1  VSS  30f
+Cnt2   nt2  VSS  30f
+
+* switched n-wells of the VPP output switches, about 300 um2 each
+Cpw1   pw1  VSS  50f
+Cpw2   pw2  VSS  50f
+
+* p-well of the VBB switches to its deep n-well (tied to VDD), about 2000 um2
+Cdnw   VBB   VDD  0.2p
+
+* switch gate lines, about 150 um of metal 2
+Cg_pcg1 pcg1 VSS 20f
+Cg_pcg2 pcg2 VSS 20f
+Cg_pog1 pog1 VSS 20f
+Cg_pog2 pog2 VSS 20f
+Cg_ngg1 ngg1 VSS 20f
+Cg_ngg2 ngg2 VSS 20f
+Cg_nog1 nog1 VSS 20f
+Cg_nog2 nog2 VSS 20f
+
+* divider taps
+Cfb_p  fb_p  VSS  10f
+Cfb_n  fb_n  VSS  10f
+
+.ends whalepump

@@ -1,0 +1,287 @@
+// ============================================================================
+// sequencer.sv                 phase sequencer of the two charge pumps
+// ============================================================================
+
+module sequencer (
+  input  logic clk,
+  input  logic en,
+  input  logic stby,
+  input  logic rec_en,
+  input  logic reg_off,
+  input  logic vpp_high,
+  input  logic vbb_low,
+  output logic cmp_clk,
+  output logic p_up1,
+  output logic p_dn1,
+  output logic p_up2,
+  output logic p_dn2,
+  output logic p_chg1,
+  output logic p_chg2,
+  output logic p_off1,
+  output logic p_off2,
+  output logic p_rec,
+  output logic p_lock,
+  output logic n_up1,
+  output logic n_dn1,
+  output logic n_up2,
+  output logic n_dn2,
+  output logic n_gnd1,
+  output logic n_gnd2,
+  output logic n_out1,
+  output logic n_out2,
+  output logic n_rec
+);
+
+  // --------------------------------------------------------------------------
+  // Reset release
+  // --------------------------------------------------------------------------
+  // The top-plate switch registers leave reset one clock before the rest and
+  // spend that clock with every switch open, so that no charge switch and
+  // output switch of one capacitor change at the same edge. The synchroniser
+  // runs on the slot clock, which ticks every clock while reset holds the
+  // mode in fast.
+
+  logic [1:0] enable_sync;
+  logic       switch_reset_n;
+  logic       reset_n;
+  logic       slot_clk;
+  logic       sample_clk;
+
+  always_ff @(posedge slot_clk or negedge en)
+    if (!en) enable_sync <= 2'b00;
+    else     enable_sync <= {enable_sync[0], 1'b1};
+
+  assign switch_reset_n = enable_sync[0];
+  assign reset_n        = enable_sync[1];
+
+  // --------------------------------------------------------------------------
+  // Prescaler and clock gates
+  // --------------------------------------------------------------------------
+  // STBY is sampled at one slot boundary and takes effect at the next, so
+  // that the gate enables below see a settled mode. The slot clock ticks at
+  // the first edge of each slot and the sample clock falls in the middle of
+  // its last period.
+
+  logic       stby_sample;
+  logic       standby;
+  logic [1:0] prescale;
+  logic       slot_end;
+  logic       next_period_last;
+
+  always_ff @(posedge slot_clk)
+    stby_sample <= stby;
+
+  assign slot_end         = !standby || prescale == 2'd3;
+  assign next_period_last = slot_end ? !stby_sample : prescale == 2'd2;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)      prescale <= 2'd0;
+    else if (slot_end) prescale <= 2'd0;
+    else               prescale <= prescale + 2'd1;
+
+  clock_gate slot_gate (
+    .clk       (clk),
+    .enable    (slot_end),
+    .gated_clk (slot_clk)
+  );
+
+  clock_gate sample_gate (
+    .clk       (clk),
+    .enable    (next_period_last),
+    .gated_clk (sample_clk)
+  );
+
+  // --------------------------------------------------------------------------
+  // Slot state
+  // --------------------------------------------------------------------------
+
+  logic started;
+  logic half_p, half_n;
+  logic float_p, float_n;
+  logic run_p, run_n;
+  logic reached_p, reached_n;
+  logic entering_dead;
+  logic level_p, level_n;
+  logic drive_p, drive_n;
+
+  // next slot is a dead slot
+  assign entering_dead = started && !cmp_clk;
+
+  // bottom-plate level of the next slot, before three-stating
+  assign level_p = half_p ^ run_p;
+  assign level_n = half_n ^ run_n;
+
+  // drivers stay on unless the next slot is an armed dead slot
+  assign drive_p = !(entering_dead && rec_en && reached_p);
+  assign drive_n = !(entering_dead && rec_en && reached_n);
+
+  always_ff @(posedge slot_clk or negedge reset_n)
+    if (!reset_n) begin
+      started <= 1'b0;
+      cmp_clk <= 1'b0;
+      standby <= 1'b0;
+      half_p  <= 1'b0;
+      half_n  <= 1'b0;
+      float_p <= 1'b0;
+      float_n <= 1'b0;
+    end else begin
+      started <= 1'b1;
+      cmp_clk <= entering_dead;
+      standby <= stby_sample;
+      half_p  <= half_p ^ (entering_dead && run_p);
+      half_n  <= half_n ^ (entering_dead && run_n);
+      float_p <= !drive_p;
+      float_n <= !drive_n;
+    end
+
+  // --------------------------------------------------------------------------
+  // Comparator sampling
+  // --------------------------------------------------------------------------
+  // Sampled at the falling edge that ends the first half of the last period
+  // of a dead slot, so the recycling and restore flags change half a period
+  // away from every slot-clock edge.
+
+  logic recycle_p, recycle_n;
+  logic restore_high_p, restore_low_p;
+  logic restore_high_n, restore_low_n;
+  logic run_next_p, run_next_n;
+
+  assign run_next_p = reg_off || !vpp_high;
+  assign run_next_n = reg_off || !vbb_low;
+
+  always_ff @(negedge sample_clk or negedge reset_n)
+    if (!reset_n) begin
+      run_p          <= 1'b1;
+      run_n          <= 1'b1;
+      reached_p      <= 1'b0;
+      reached_n      <= 1'b0;
+      recycle_p      <= 1'b0;
+      recycle_n      <= 1'b0;
+      restore_high_p <= 1'b0;
+      restore_low_p  <= 1'b0;
+      restore_high_n <= 1'b0;
+      restore_low_n  <= 1'b0;
+    end else begin
+      if (cmp_clk) begin
+        run_p     <= run_next_p;
+        run_n     <= run_next_n;
+        reached_p <= reached_p || vpp_high;
+        reached_n <= reached_n || vbb_low;
+      end
+      recycle_p      <= cmp_clk && float_p && run_next_p;
+      recycle_n      <= cmp_clk && float_n && run_next_n;
+      restore_high_p <= cmp_clk && float_p && !run_next_p && half_p;
+      restore_low_p  <= cmp_clk && float_p && !run_next_p && !half_p;
+      restore_high_n <= cmp_clk && float_n && !run_next_n && half_n;
+      restore_low_n  <= cmp_clk && float_n && !run_next_n && !half_n;
+    end
+
+  // --------------------------------------------------------------------------
+  // Top-plate switches
+  // --------------------------------------------------------------------------
+
+  logic active_p, active_n;
+
+  // next slot is a phase slot that the pump runs
+  assign active_p = reset_n && !entering_dead && run_p;
+  assign active_n = reset_n && !entering_dead && run_n;
+
+  always_ff @(posedge slot_clk or negedge switch_reset_n)
+    if (!switch_reset_n) begin
+      p_chg1 <= 1'b1;
+      p_chg2 <= 1'b1;
+      p_off1 <= 1'b1;
+      p_off2 <= 1'b1;
+      n_gnd1 <= 1'b1;
+      n_gnd2 <= 1'b1;
+      n_out1 <= 1'b0;
+      n_out2 <= 1'b0;
+    end else begin
+      p_chg1 <= active_p && half_p;
+      p_chg2 <= active_p && !half_p;
+      p_off1 <= !(active_p && !half_p);
+      p_off2 <= !(active_p && half_p);
+      n_gnd1 <= active_n && half_n;
+      n_gnd2 <= active_n && !half_n;
+      n_out1 <= active_n && !half_n;
+      n_out2 <= active_n && half_n;
+    end
+
+  // --------------------------------------------------------------------------
+  // Bottom-plate drivers
+  // --------------------------------------------------------------------------
+  // Each driver input is a slot-clock register ORed with a sample-clock
+  // restore flag. Only one of the two can change at any edge, so the OR
+  // cannot glitch.
+
+  logic p_up1_slot, p_dn1_slot, p_up2_slot, p_dn2_slot;
+  logic n_up1_slot, n_dn1_slot, n_up2_slot, n_dn2_slot;
+
+  always_ff @(posedge slot_clk or negedge reset_n)
+    if (!reset_n) begin
+      p_up1_slot <= 1'b0;
+      p_dn1_slot <= 1'b1;
+      p_up2_slot <= 1'b0;
+      p_dn2_slot <= 1'b1;
+      n_up1_slot <= 1'b1;
+      n_dn1_slot <= 1'b0;
+      n_up2_slot <= 1'b1;
+      n_dn2_slot <= 1'b0;
+    end else begin
+      p_up1_slot <= drive_p && level_p;
+      p_dn1_slot <= drive_p && !level_p;
+      p_up2_slot <= drive_p && !level_p;
+      p_dn2_slot <= drive_p && level_p;
+      n_up1_slot <= drive_n && !level_n;
+      n_dn1_slot <= drive_n && level_n;
+      n_up2_slot <= drive_n && level_n;
+      n_dn2_slot <= drive_n && !level_n;
+    end
+
+  assign p_up1 = p_up1_slot || restore_high_p;
+  assign p_dn1 = p_dn1_slot || restore_low_p;
+  assign p_up2 = p_up2_slot || restore_low_p;
+  assign p_dn2 = p_dn2_slot || restore_high_p;
+  assign n_up1 = n_up1_slot || restore_low_n;
+  assign n_dn1 = n_dn1_slot || restore_high_n;
+  assign n_up2 = n_up2_slot || restore_high_n;
+  assign n_dn2 = n_dn2_slot || restore_low_n;
+
+  // --------------------------------------------------------------------------
+  // Recycling and lock
+  // --------------------------------------------------------------------------
+
+  assign p_rec  = recycle_p && cmp_clk;
+  assign n_rec  = recycle_n && cmp_clk;
+  assign p_lock = reached_p;
+
+endmodule
+
+// ============================================================================
+// Integrated clock gate
+// ============================================================================
+// Simulation uses a latch and an AND. Synthesis (SYNTHESIS defined) places
+// the kit's sky130_fd_sc_hd__dlclkp_1 so that the flow times one gate cell.
+
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (
+    .CLK  (clk),
+    .GATE (enable),
+    .GCLK (gated_clk)
+  );
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched <= enable;
+
+  assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule
