@@ -6,12 +6,12 @@ whalepump recycle: free running, no load, recycling on then off
 .param iload=0
 .include benches/bench_common.inc
 
-* REG_OFF runs every phase; REC_EN falls at 2 us
+* REG_OFF runs every phase; REC_EN falls at 0.9 us
 Ven     en_src     0  pwl(0 0 40n 0 40.3n {vdd})
 Ren     en_src     en       100
 Vstby   stby_src   0  0
 Rstby   stby_src   stby     100
-Vrec    rec_src    0  pwl(0 {vdd} 2u {vdd} 2.0003u 0)
+Vrec    rec_src    0  pwl(0 {vdd} 0.9u {vdd} 0.9003u 0)
 Rrec    rec_src    rec_en   100
 Vregoff regoff_src 0  {vdd}
 Rregoff regoff_src reg_off  100
@@ -23,10 +23,10 @@ Rregoff regoff_src reg_off  100
 * free-running pattern, with VH and the VBB-side shifter supply fed from their
 * own sources at the free-running rail levels. Their charge per cycle is the
 * switch-gate charge that the pumps must refill from VDRV.
-Vqvh    qvh    0  3.45
-Vqvbbg  qvbbg  0  -1.65
-Vqvpp   qvpp   0  3.45
-Vqvbb   qvbb   0  -1.65
+Vqvh    qvh    0  3.457
+Vqvbbg  qvbbg  0  -1.685
+Vqvpp   qvpp   0  3.457
+Vqvbb   qvbb   0  -1.685
 Vqmid   qmid   0  {vdd/2}
 Vqvdd   qvdd   0  {vdd}
 
@@ -61,19 +61,21 @@ Xq_core qmid qmid qmid qmid qpt1 qpt2 qnt1 qnt2 qpw1 qpw2
 + qpcg1 qpcg2 qpog1 qpog2 qngg1 qngg2 qnog1 qnog2 0 qvdd 0 qvdd
 + qvpp qvbb qvdd qvdd 0 switch_array
 
-* rails near their free-running levels
-.ic v(vpp)=3.45 v(vbb)=-1.65 v(xdut.vh)=3.45
+* rails at their free-running levels with recycling, from a 2.5 us run
+* whose charge per cycle had settled to within 0.1%
+.ic v(vpp)=3.457 v(vbb)=-1.685 v(xdut.vh)=3.457
 
 .control
 set num_threads=1
 save vpp vbb i(vvdrv) i(vqvh) i(vqvbbg)
-tran 1n 3.6u
+option klu bypass=1
+tran 2n 1.6u
 
-* switch-gate charge per cycle over ten cycles of the companion
-meas tran qvh_total integ i(vqvh) from=1u to=2u
-meas tran qvbb_total integ i(vqvbbg) from=1u to=2u
-let qgate_vh = -qvh_total / 10 * 1e12
-let qgate_vbb = qvbb_total / 10 * 1e12
+* switch-gate charge per cycle over five cycles of the companion
+meas tran qvh_total integ i(vqvh) from=0.3u to=0.8u
+meas tran qvbb_total integ i(vqvbbg) from=0.3u to=0.8u
+let qgate_vh = -qvh_total / 5 * 1e12
+let qgate_vbb = qvbb_total / 5 * 1e12
 let qgate = qgate_vh + qgate_vbb
 echo "qgate_vh_pc = $&qgate_vh"
 echo "qgate_vbb_pc = $&qgate_vbb"
@@ -82,6 +84,6 @@ echo "qgate_pc = $&qgate"
 let idrv = -i(vvdrv)
 set wr_singlescale
 set wr_vecnames
-wrdata recycle.dat idrv
+wrdata recycle.dat idrv vpp vbb
 .endc
 .end

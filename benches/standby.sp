@@ -1,6 +1,6 @@
 whalepump standby: clock divided by four, 5 uA loads
 * ============================================================================
-* standby.sp                    standby supply current over whole transfers
+* standby.sp                    standby supply current by charge balance
 * ============================================================================
 
 .param iload=5u
@@ -15,12 +15,16 @@ Rrec    rec_src    rec_en   100
 Vregoff regoff_src 0  0
 Rregoff regoff_src reg_off  100
 
-.ic v(vpp)=3.05 v(vbb)=-1.05 v(xdut.vh)=3.05
+* Both pumps run their first phase after reset. The presets put the rails
+* just beyond target after it, and apart, so that the run holds one more
+* transfer of each rail with idle stretches between them.
+.ic v(vpp)=2.975 v(vbb)=-0.955 v(xdut.vh)=2.975
 
 .control
 set num_threads=1
 save vpp vbb vdd i(vvdd) i(vvdrv) xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out2
-tran 1n 14u
+option klu bypass=1
+tran 2n 2.2u
 
 let idd = -(i(vvdd) + i(vvdrv))
 let p_off1 = v(xdut.p_off1)
@@ -29,6 +33,6 @@ let n_out1 = v(xdut.n_out1)
 let n_out2 = v(xdut.n_out2)
 set wr_singlescale
 set wr_vecnames
-wrdata standby.dat idd p_off1 p_off2 n_out1 n_out2 vdd
+wrdata standby.dat idd vpp vbb p_off1 p_off2 n_out1 n_out2 vdd
 .endc
 .end

@@ -150,34 +150,148 @@ def transfer_times(data, names, level, rising, start, stop):
     return np.sort(np.concatenate(found))
 
 
-def standby_window(vpp_transfers, vbb_transfers, least):
-    """From one VPP transfer to another, holding least transfers of each rail.
+def transfer_window(transfers, start, stop, least):
+    """First and last transfer inside [start, stop], at least least periods apart."""
+    transfers = np.sort(np.asarray(transfers, dtype=float))
+    inside = transfers[(transfers >= start) & (transfers <= stop)]
+    if len(inside) < least + 1:
+        raise MeasureError(f"only {len(inside)} transfers between {start} and "
+                           f"{stop}, {least + 1} needed")
+    return float(inside[0]), float(inside[-1]), len(inside) - 1
 
-    Returns the window and the transfer counts inside it, start included and
-    end excluded.
+
+def rail_corrected_current(time, current, vpp, vbb, start, stop,
+                           cvpp, cvbb, gain_vpp=2.0, gain_vbb=1.0):
+    """Average supply current with the charge left on the rails taken out.
+
+    A window that does not hold whole regulation periods of a rail ends with
+    that rail's capacitor holding more or less charge than at its start. The
+    supply paid gain times that charge (2 for the doubler, 1 for the
+    inverting pump), which is removed from the window's supply charge.
     """
-    vpp_transfers = np.sort(np.asarray(vpp_transfers, dtype=float))
-    vbb_transfers = np.sort(np.asarray(vbb_transfers, dtype=float))
-    if len(vpp_transfers) < least + 1:
-        raise MeasureError(f"only {len(vpp_transfers)} VPP transfers, "
-                           f"{least + 1} needed")
-    start = vpp_transfers[0]
-    for stop in vpp_transfers[least:]:
-        count_vpp = int(np.sum((vpp_transfers >= start) & (vpp_transfers < stop)))
-        count_vbb = int(np.sum((vbb_transfers >= start) & (vbb_transfers < stop)))
-        if count_vpp >= least and count_vbb >= least:
-            return float(start), float(stop), count_vpp, count_vbb
-    raise MeasureError(f"no VPP-to-VPP window holds {least} transfers of each "
-                       f"rail ({len(vpp_transfers)} VPP, "
-                       f"{len(vbb_transfers)} VBB)")
+    charge = integral(time, current, start, stop)
+    delta_vpp = np.interp(stop, time, vpp) - np.interp(start, time, vpp)
+    delta_vbb = np.interp(stop, time, vbb) - np.interp(start, time, vbb)
+    charge -= gain_vpp * cvpp * delta_vpp
+    charge -= gain_vbb * cvbb * (-delta_vbb)
+    return charge / (stop - start)
 
 
-def charge_per_cycle(time, current, start, cycles, period):
-    """Average charge per cycle over whole cycles from start."""
+def event_windows(transfers, before, after):
+    """One window for each transfer, from before ahead of it to after past it."""
+    return [(t - before, t + after) for t in np.sort(np.asarray(transfers, dtype=float))]
+
+
+def idle_current(time, current, start, stop, busy, period):
+    """Average current over whole periods of the stretches outside busy windows."""
+    edges = sorted(busy)
+    charge = 0.0
+    duration = 0.0
+    cursor = start
+    for begin, end in edges + [(stop, stop)]:
+        if begin > cursor:
+            periods = int(np.floor((min(begin, stop) - cursor) / period + 1e-9))
+            if periods > 0:
+                charge += integral(time, current, cursor, cursor + periods * period)
+                duration += periods * period
+        cursor = max(cursor, end)
+        if cursor >= stop:
+            break
+    if duration <= 0:
+        raise MeasureError("no idle stretch of a whole period between transfers")
+    return charge / duration, duration
+
+
+def rail_slope(time, values, start, stop, busy):
+    """Droop rate of a rail, fitted over the stretches outside busy windows."""
+    keep = (time >= start) & (time <= stop)
+    for begin, end in busy:
+        keep &= ~((time >= begin) & (time <= end))
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError("too few idle samples to fit a droop rate")
+    t, v = time[keep], values[keep]
+    # one offset for each idle stretch, one common slope
+    stretch = np.cumsum(np.concatenate(([0], np.diff(np.nonzero(keep)[0]) > 1)))
+    design = np.zeros((len(t), stretch.max() + 2))
+    design[:, 0] = t
+    design[np.arange(len(t)), stretch + 1] = 1.0
+    solution = np.linalg.lstsq(design, v, rcond=None)[0]
+    return float(solution[0])
+
+
+def transfer_step(time, values, window, slope):
+    """Rail step of one transfer, net of the droop across its window."""
+    begin, end = window
+    return float(np.interp(end, time, values) - np.interp(begin, time, values)
+                 - slope * (end - begin))
+
+
+def standby_balance(time, current, vpp, vbb, vpp_transfers, vbb_transfers,
+                    start, stop, before, after, period):
+    """Standby supply current from charge balance over the transfers of a run.
+
+    In steady state each rail transfers at the rate that replaces its load
+    charge, which is its droop rate over its net step per transfer. The
+    supply current is then the idle current plus each rail's transfer rate
+    times the extra supply charge of one transfer.
+    """
+    busy = sorted(event_windows(vpp_transfers, before, after)
+                  + event_windows(vbb_transfers, before, after))
+
+    def clean(transfers):
+        """Windows whole inside the run that overlap no other transfer's."""
+        kept = []
+        for window in event_windows(transfers, before, after):
+            begin, end = window
+            if begin < start or end > stop:
+                continue
+            # the window itself is one of the busy ones
+            if sum(other[0] < end and begin < other[1] for other in busy) > 1:
+                continue
+            kept.append(window)
+        return kept
+
+    vpp_windows = clean(vpp_transfers)
+    vbb_windows = clean(vbb_transfers)
+    if not vpp_windows or not vbb_windows:
+        raise MeasureError(f"{len(vpp_windows)} VPP and {len(vbb_windows)} VBB "
+                           f"transfers lie whole inside the run and clear of "
+                           f"each other, one of each needed")
+
+    idle, idle_time = idle_current(time, current, start, stop, busy, period)
+    result = {"idle": idle, "idle_time": idle_time}
+    for name, values, windows in (("vpp", vpp, vpp_windows), ("vbb", vbb, vbb_windows)):
+        slope = rail_slope(time, values, start, stop, busy)
+        steps = [transfer_step(time, values, window, slope) for window in windows]
+        step = float(np.mean(steps))
+        rate = -slope / step
+        if not rate > 0:
+            raise MeasureError(f"{name} droop {slope:.4g} V/s and step "
+                               f"{step:.4g} V give no transfer rate")
+        extra = [integral(time, current, begin, end) - idle * (end - begin)
+                 for begin, end in windows]
+        result[name] = {"rate": rate, "charge": float(np.mean(extra)),
+                        "step": step, "count": len(windows)}
+    result["average"] = (idle + result["vpp"]["rate"] * result["vpp"]["charge"]
+                         + result["vbb"]["rate"] * result["vbb"]["charge"])
+    return result
+
+
+def charge_per_cycle(time, current, start, cycles, period, rails=None):
+    """Average charge per cycle over whole cycles from start.
+
+    rails, where given, is (vpp, vbb, cvpp, cvbb, gain_vpp, gain_vbb), and the
+    charge left on the rails is taken out as in rail_corrected_current.
+    """
     if cycles < 1:
         raise MeasureError("at least one cycle is needed")
     stop = start + cycles * period
-    return integral(time, current, start, stop) / cycles
+    if rails is None:
+        return integral(time, current, start, stop) / cycles
+    vpp, vbb, cvpp, cvbb, gain_vpp, gain_vbb = rails
+    _span(time, start, stop)
+    return rail_corrected_current(time, current, vpp, vbb, start, stop, cvpp,
+                                  cvbb, gain_vpp, gain_vbb) * period
 
 
 def _print(name, value):
@@ -186,12 +300,22 @@ def _print(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def regulate(folder, start, stop):
+def regulate(folder, start, stop, least, cvpp, cvbb):
     data = read_wrdata(os.path.join(folder, "regulate.dat"),
-                       ["vpp", "vbb", "idd"])
+                       ["vpp", "vbb", "idd", "p_off1", "p_off2", "n_out1",
+                        "n_out2", "vdd"])
     time = data["time"]
-    vpp_min, vpp_max, vpp_mean = window_stats(time, data["vpp"], start, stop)
-    vbb_min, vbb_max, vbb_mean = window_stats(time, data["vbb"], start, stop)
+    level = 0.5 * float(np.median(data["vdd"]))
+    vpp_transfers = transfer_times(data, ["p_off1", "p_off2"], level, False,
+                                   start, stop)
+    vbb_transfers = transfer_times(data, ["n_out1", "n_out2"], level, True,
+                                   start, stop)
+    vpp_begin, vpp_end, vpp_periods = transfer_window(vpp_transfers, start, stop, least)
+    vbb_begin, vbb_end, vbb_periods = transfer_window(vbb_transfers, start, stop, least)
+    vpp_min, vpp_max, vpp_mean = window_stats(time, data["vpp"], vpp_begin, vpp_end)
+    vbb_min, vbb_max, vbb_mean = window_stats(time, data["vbb"], vbb_begin, vbb_end)
+    idd = rail_corrected_current(time, data["idd"], data["vpp"], data["vbb"],
+                                 vpp_begin, vpp_end, cvpp, cvbb)
     _print("vpp_min_v", vpp_min)
     _print("vpp_max_v", vpp_max)
     _print("vpp_mean_v", vpp_mean)
@@ -199,8 +323,9 @@ def regulate(folder, start, stop):
     _print("vbb_min_v", vbb_min)
     _print("vbb_max_v", vbb_max)
     _print("vbb_mean_v", vbb_mean)
-    _print("idd_avg_ua", 1e6 * integral(time, data["idd"], start, stop)
-           / (stop - start))
+    _print("idd_avg_ua", 1e6 * idd)
+    _print("vpp_periods", vpp_periods)
+    _print("vbb_periods", vbb_periods)
 
 
 def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
@@ -214,29 +339,39 @@ def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
     _print("vbb_settle_us", 1e6 * settle_time(time, vbb, low_vbb, high_vbb, enable))
 
 
-def standby(folder, start, least):
+def standby(folder, start, stop, before, after, period):
     data = read_wrdata(os.path.join(folder, "standby.dat"),
-                       ["idd", "p_off1", "p_off2", "n_out1", "n_out2", "vdd"])
+                       ["idd", "vpp", "vbb", "p_off1", "p_off2", "n_out1",
+                        "n_out2", "vdd"])
     time = data["time"]
+    _span(time, start, stop)
     level = 0.5 * float(np.median(data["vdd"]))
     vpp_transfers = transfer_times(data, ["p_off1", "p_off2"], level, False,
-                                   start, None)
+                                   None, None)
     vbb_transfers = transfer_times(data, ["n_out1", "n_out2"], level, True,
-                                   start, None)
-    begin, end, count_vpp, count_vbb = standby_window(vpp_transfers,
-                                                      vbb_transfers, least)
-    _print("idd_avg_ua", 1e6 * integral(time, data["idd"], begin, end)
-           / (end - begin))
-    _print("window_us", 1e6 * (end - begin))
-    _print("vpp_transfers", count_vpp)
-    _print("vbb_transfers", count_vbb)
+                                   None, None)
+    result = standby_balance(time, data["idd"], data["vpp"], data["vbb"],
+                             vpp_transfers, vbb_transfers, start, stop,
+                             before, after, period)
+    _print("idd_avg_ua", 1e6 * result["average"])
+    _print("idd_idle_ua", 1e6 * result["idle"])
+    _print("idle_us", 1e6 * result["idle_time"])
+    _print("vpp_rate_khz", 1e-3 * result["vpp"]["rate"])
+    _print("vbb_rate_khz", 1e-3 * result["vbb"]["rate"])
+    _print("vpp_transfer_pc", 1e12 * result["vpp"]["charge"])
+    _print("vbb_transfer_pc", 1e12 * result["vbb"]["charge"])
+    _print("vpp_transfers", result["vpp"]["count"])
+    _print("vbb_transfers", result["vbb"]["count"])
 
 
-def recycle(folder, on_start, off_start, cycles, period):
-    data = read_wrdata(os.path.join(folder, "recycle.dat"), ["idrv"])
+def recycle(folder, on_start, off_start, cycles, period, cvpp, cvbb):
+    data = read_wrdata(os.path.join(folder, "recycle.dat"), ["idrv", "vpp", "vbb"])
     time = data["time"]
-    charge_on = charge_per_cycle(time, data["idrv"], on_start, cycles, period)
-    charge_off = charge_per_cycle(time, data["idrv"], off_start, cycles, period)
+    # VDRV lifts the bottom plate of each transfer once, so it pays one
+    # rail charge for each pump; the doubler's other half comes from VDD.
+    rails = (data["vpp"], data["vbb"], cvpp, cvbb, 1.0, 1.0)
+    charge_on = charge_per_cycle(time, data["idrv"], on_start, cycles, period, rails)
+    charge_off = charge_per_cycle(time, data["idrv"], off_start, cycles, period, rails)
     if not charge_off > 0:
         raise MeasureError(f"charge per cycle without recycling is {charge_off}")
     _print("qdrv_on_pc", 1e12 * charge_on)
@@ -254,8 +389,11 @@ def main(argv=None):
     benches = parser.add_subparsers(dest="bench", required=True)
 
     bench = benches.add_parser("regulate")
-    bench.add_argument("--start", type=float, default=1.5e-6)
-    bench.add_argument("--stop", type=float, default=3.0e-6)
+    bench.add_argument("--start", type=float, required=True)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.add_argument("--least", type=int, default=3)
+    bench.add_argument("--cvpp", type=float, default=200e-12)
+    bench.add_argument("--cvbb", type=float, default=200e-12)
 
     bench = benches.add_parser("startup")
     bench.add_argument("--enable", type=float, required=True)
@@ -265,25 +403,32 @@ def main(argv=None):
 
     bench = benches.add_parser("standby")
     bench.add_argument("--start", type=float, required=True)
-    bench.add_argument("--least", type=int, default=5)
+    bench.add_argument("--stop", type=float, required=True)
+    bench.add_argument("--before", type=float, default=125e-9)
+    bench.add_argument("--after", type=float, default=275e-9)
+    bench.add_argument("--period", type=float, default=200e-9)
 
     bench = benches.add_parser("recycle")
     bench.add_argument("--on-start", type=float, required=True)
     bench.add_argument("--off-start", type=float, required=True)
     bench.add_argument("--cycles", type=int, default=10)
     bench.add_argument("--period", type=float, default=100e-9)
+    bench.add_argument("--cvpp", type=float, default=200e-12)
+    bench.add_argument("--cvbb", type=float, default=200e-12)
 
     args = parser.parse_args(argv)
     try:
         if args.bench == "regulate":
-            regulate(args.folder, args.start, args.stop)
+            regulate(args.folder, args.start, args.stop, args.least,
+                     args.cvpp, args.cvbb)
         elif args.bench == "startup":
             startup(args.folder, args.enable, *args.vpp, *args.vbb, args.stop)
         elif args.bench == "standby":
-            standby(args.folder, args.start, args.least)
+            standby(args.folder, args.start, args.stop, args.before,
+                    args.after, args.period)
         else:
             recycle(args.folder, args.on_start, args.off_start, args.cycles,
-                    args.period)
+                    args.period, args.cvpp, args.cvbb)
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

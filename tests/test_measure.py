@@ -138,28 +138,109 @@ def test_crossings_direction():
     assert list(measure.crossings(time, values, 0.5, False)) == [1.5, 3.5, 5.5]
 
 
-def test_standby_window_known_counts():
-    vpp = np.arange(10) * 2.0
-    vbb = np.arange(20) * 1.1 + 0.3
-    start, stop, count_vpp, count_vbb = measure.standby_window(vpp, vbb, 5)
-    assert (start, stop) == (0.0, 10.0)
-    assert (count_vpp, count_vbb) == (5, 9)
+def test_transfer_window_spans_whole_periods():
+    transfers = np.array([0.1, 0.4, 0.7, 1.0, 1.3])
+    assert measure.transfer_window(transfers, 0.2, 1.25, 2) == (0.4, 1.0, 2)
 
 
-def test_standby_window_waits_for_the_slower_rail_in_both_orders():
-    fast = np.arange(30) * 1.0
-    slow = np.arange(10) * 3.0 + 0.5
-    # VBB slower: five VBB transfers need 13 us of VPP transfers
-    start, stop, count_vpp, count_vbb = measure.standby_window(fast, slow, 5)
-    assert (stop, count_vbb) == (13.0, 5)
-    # VPP slower: the window ends on the sixth VPP transfer
-    start, stop, count_vpp, count_vbb = measure.standby_window(slow, fast, 5)
-    assert (start, stop, count_vpp) == (0.5, 15.5, 5)
-
-
-def test_standby_window_too_short_fails():
+def test_transfer_window_too_few_fails():
     with pytest.raises(measure.MeasureError):
-        measure.standby_window(np.arange(4.0), np.arange(20.0), 5)
+        measure.transfer_window(np.array([0.1, 0.4]), 0.0, 1.0, 2)
+
+
+# -----------------------------------------------------------------------------
+# Rail charge balance
+# -----------------------------------------------------------------------------
+
+def test_rail_correction_removes_stored_charge():
+    # 200 uA for 1 us while VPP rises 10 mV and VBB falls 20 mV on 200 pF:
+    # the supply paid 2 x 2 pC for VPP and 1 x 4 pC for VBB, 8 pC in all
+    time = np.linspace(0, 1e-6, 1001)
+    current = 200e-6 * np.ones_like(time)
+    vpp = 3.0 + 0.01 * time / 1e-6
+    vbb = -1.0 - 0.02 * time / 1e-6
+    average = measure.rail_corrected_current(time, current, vpp, vbb, 0, 1e-6,
+                                             200e-12, 200e-12)
+    assert average == pytest.approx(192e-6, rel=1e-6)
+    # rails moving the other way give the charge back
+    average = measure.rail_corrected_current(time, current, 6.0 - vpp, -2.0 - vbb,
+                                             0, 1e-6, 200e-12, 200e-12)
+    assert average == pytest.approx(208e-6, rel=1e-6)
+
+
+def standby_run(first, second, idle=20e-6, extra_vpp=10e-12, extra_vbb=4e-12):
+    """Synthetic standby run: rails drooping at 30 mV/us, one step each.
+
+    VPP steps up 60 mV at first, VBB steps down 40 mV at second. Each
+    transfer adds a 100 ns pulse of supply current holding its extra charge.
+    """
+    time = np.arange(0, 3e-6, 1e-10)
+    current = idle * np.ones_like(time)
+    vpp = 3.0 - 30e3 * time + 0.06 * (time >= first + 50e-9)
+    vbb = -1.0 + 30e3 * time - 0.04 * (time >= second + 50e-9)
+    current += np.where((time >= first) & (time < first + 100e-9), extra_vpp / 100e-9, 0)
+    current += np.where((time >= second) & (time < second + 100e-9), extra_vbb / 100e-9, 0)
+    return time, current, vpp, vbb
+
+
+def test_standby_balance_known_answer():
+    time, current, vpp, vbb = standby_run(0.8e-6, 2.0e-6)
+    result = measure.standby_balance(time, current, vpp, vbb, [0.8e-6], [2.0e-6],
+                                     0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
+    # VPP transfers at 30 mV/us / 60 mV = 500 kHz, VBB at 750 kHz
+    assert result["idle"] == pytest.approx(20e-6, rel=1e-3)
+    assert result["vpp"]["rate"] == pytest.approx(500e3, rel=1e-2)
+    assert result["vbb"]["rate"] == pytest.approx(750e3, rel=1e-2)
+    assert result["vpp"]["charge"] == pytest.approx(10e-12, rel=1e-2)
+    assert result["vbb"]["charge"] == pytest.approx(4e-12, rel=1e-2)
+    expected = 20e-6 + 500e3 * 10e-12 + 750e3 * 4e-12
+    assert result["average"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_standby_balance_either_rail_first():
+    # unequal transfer charges, VBB first: the same answer
+    time, current, vpp, vbb = standby_run(2.0e-6, 0.8e-6)
+    result = measure.standby_balance(time, current, vpp, vbb, [2.0e-6], [0.8e-6],
+                                     0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
+    assert result["vpp"]["charge"] == pytest.approx(10e-12, rel=1e-2)
+    assert result["vbb"]["charge"] == pytest.approx(4e-12, rel=1e-2)
+    expected = 20e-6 + 500e3 * 10e-12 + 750e3 * 4e-12
+    assert result["average"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_standby_balance_skips_coincident_transfers():
+    # both rails transfer together at 1.4 us; only the clear ones are used
+    time, current, vpp, vbb = standby_run(0.8e-6, 2.0e-6)
+    current = current + np.where((time >= 1.4e-6) & (time < 1.5e-6), 50e-12 / 100e-9, 0)
+    result = measure.standby_balance(time, current, vpp, vbb, [0.8e-6, 1.4e-6],
+                                     [1.4e-6, 2.0e-6], 0.2e-6, 2.9e-6,
+                                     125e-9, 275e-9, 200e-9)
+    assert (result["vpp"]["count"], result["vbb"]["count"]) == (1, 1)
+    assert result["vpp"]["charge"] == pytest.approx(10e-12, rel=1e-2)
+    assert result["idle"] == pytest.approx(20e-6, rel=1e-3)
+
+
+def test_standby_balance_needs_both_rails():
+    time, current, vpp, vbb = standby_run(0.8e-6, 2.0e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.standby_balance(time, current, vpp, vbb, [0.8e-6], [],
+                                0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
+
+
+def test_standby_balance_overlap_fails():
+    time, current, vpp, vbb = standby_run(1.0e-6, 1.2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.standby_balance(time, current, vpp, vbb, [1.0e-6], [1.2e-6],
+                                0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
+
+
+def test_standby_balance_wrong_step_sign_fails():
+    # a VPP step in the direction of its droop gives no transfer rate
+    time, current, vpp, vbb = standby_run(0.8e-6, 2.0e-6)
+    vpp = 3.0 - 30e3 * time - 0.06 * (time >= 0.85e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.standby_balance(time, current, vpp, vbb, [0.8e-6], [2.0e-6],
+                                0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
 
 
 # -----------------------------------------------------------------------------
@@ -167,23 +248,39 @@ def test_standby_window_too_short_fails():
 # -----------------------------------------------------------------------------
 
 def test_regulate_prints_figures(tmp_path, capsys):
-    time = np.linspace(0, 3e-6, 3001)
+    time = np.linspace(0, 1.3e-6, 13001)
     vpp = 3.0 + 0.05 * np.sin(2 * np.pi * time / 1e-7)
     vbb = -1.0 - 0.02 * np.sin(2 * np.pi * time / 1e-7)
     idd = 300e-6 * np.ones_like(time)
-    write(tmp_path / "regulate.dat", ["time", "vpp", "vbb", "idd"], [time, vpp, vbb, idd])
-    assert measure.main(["--folder", str(tmp_path), "regulate"]) == 0
+    vdd = 1.8 * np.ones_like(time)
+    # VPP output switches close (command low) every 200 ns, VBB's (high) every 250 ns
+    phase_p = (time % 200e-9) < 25e-9
+    phase_n = (time % 250e-9) < 25e-9
+    p_off1 = np.where(phase_p, 0.0, 1.8)
+    n_out1 = np.where(phase_n, 1.8, 0.0)
+    idle_p = 1.8 * np.ones_like(time)
+    idle_n = np.zeros_like(time)
+    write(tmp_path / "regulate.dat",
+          ["time", "vpp", "vbb", "idd", "p_off1", "p_off2", "n_out1", "n_out2", "vdd"],
+          [time, vpp, vbb, idd, p_off1, idle_p, n_out1, idle_n, vdd])
+    assert measure.main(["--folder", str(tmp_path), "regulate", "--start", "0.1e-6",
+                         "--stop", "1.3e-6"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["vpp_max_v"]) == pytest.approx(3.05, abs=1e-3)
     assert float(lines["vbb_min_v"]) == pytest.approx(-1.02, abs=1e-3)
     assert float(lines["vpp_ripple_mv"]) == pytest.approx(100, abs=1)
-    assert float(lines["idd_avg_ua"]) == pytest.approx(300, rel=1e-6)
+    assert float(lines["vpp_mean_v"]) == pytest.approx(3.0, abs=1e-4)
+    assert float(lines["vpp_periods"]) == 5
+    assert float(lines["vbb_periods"]) == 4
+    assert float(lines["idd_avg_ua"]) == pytest.approx(300, rel=1e-3)
 
 
 def test_recycle_ratio_known(tmp_path, capsys):
     time = np.arange(0, 4e-6, 1e-10)
     current = np.where(time < 2e-6, 30e-6, 40e-6)
-    write(tmp_path / "recycle.dat", ["time", "idrv"], [time, current])
+    vpp = 3.4 * np.ones_like(time)
+    vbb = -1.6 * np.ones_like(time)
+    write(tmp_path / "recycle.dat", ["time", "idrv", "vpp", "vbb"], [time, current, vpp, vbb])
     assert measure.main(["--folder", str(tmp_path), "recycle", "--on-start", "0.5e-6",
                          "--off-start", "2.5e-6"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -191,5 +288,28 @@ def test_recycle_ratio_known(tmp_path, capsys):
     assert float(lines["qdrv_off_pc"]) == pytest.approx(4.0, rel=1e-3)
 
 
+def test_recycle_takes_out_rail_drift(tmp_path, capsys):
+    # 4 pC a cycle throughout; while recycling VPP rises 10 mV and VBB falls
+    # 5 mV over the ten cycles, 3 pC that the plate-driver supply stored
+    time = np.arange(0, 4e-6, 1e-10)
+    current = 40e-6 * np.ones_like(time)
+    vpp = 3.4 + np.interp(time, [0.5e-6, 1.5e-6], [0, 0.01])
+    vbb = -1.6 - np.interp(time, [0.5e-6, 1.5e-6], [0, 0.005])
+    write(tmp_path / "recycle.dat", ["time", "idrv", "vpp", "vbb"], [time, current, vpp, vbb])
+    assert measure.main(["--folder", str(tmp_path), "recycle", "--on-start", "0.5e-6",
+                         "--off-start", "2.5e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["qdrv_on_pc"]) == pytest.approx(3.7, rel=1e-3)
+    assert float(lines["charge_ratio"]) == pytest.approx(0.925, rel=1e-3)
+
+
+def test_recycle_missing_rail_fails(tmp_path):
+    time = np.arange(0, 4e-6, 1e-10)
+    write(tmp_path / "recycle.dat", ["time", "idrv"], [time, 40e-6 * np.ones_like(time)])
+    assert measure.main(["--folder", str(tmp_path), "recycle", "--on-start", "0.5e-6",
+                         "--off-start", "2.5e-6"]) == 1
+
+
 def test_missing_run_fails(tmp_path):
-    assert measure.main(["--folder", str(tmp_path), "regulate"]) == 1
+    assert measure.main(["--folder", str(tmp_path), "regulate", "--start", "0",
+                         "--stop", "1e-6"]) == 1
