@@ -17,17 +17,25 @@ whalepump is a transistor-level SKY130 IP that generates both transfer-gate rail
 
 ## 2 Results
 
-The figures below come from the schematic (no extracted layout exists yet). The whole `signoff run` had not finished when this table was written, so only the runs named here are reported.
+The table below gives the worst figure of each row over tt, ss_cold and ff_hot, from the whole `signoff run signoff/whalepump.toml` of 2026-12-22. Every figure comes from the schematic, since no extracted layout exists yet, and every analog block and the sequencer run as transistors. The window rows include six mismatch samples at each corner.
 
-| Figure | Value | Run |
-|---|---|---|
-| VPP in regulation, tt | 2.97 to 3.05 V, mean 3.01 V | regulate deck at tt, 1.5 us run, window 0.5 to 1.5 us, schematic |
-| VBB in regulation, tt | -1.07 to -0.98 V, mean -1.03 V | same run |
-| lowest VBB top plate minus VBB, tt | -0.18 V | same run |
-| comparator offset sigma, tt | 3.9 mV (n), 4.3 mV (p) | comparator block benches, 30 mismatch samples, schematic |
-| sequencer supply current, tt | 35 uA fast, 13.5 uA standby | sequencer_gates block bench, schematic |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| lowest VPP after settling | 2.85 to 3.20 V | 2.951 V | tt sample 6 | met |
+| highest VPP after settling | 2.85 to 3.20 V | 3.097 V | ss_cold sample 6 | met |
+| most negative VBB after settling | -1.15 to -0.85 V | -1.073 V | ff_hot sample 3 | met |
+| least negative VBB after settling | -1.15 to -0.85 V | -0.961 V | tt sample 5 | met |
+| mean VPP, mean VBB at tt | 2.85 to 3.20 V, -1.15 to -0.85 V | 3.013 V, -1.029 V | tt | met |
+| VPP settling from enable | 5 us | 1.65 us (tt), 1.25 us (ff_hot) | ss_cold stalls near 1.08 V | open |
+| VBB settling from enable | 5 us | 0.45 us (tt), 0.46 us (ff_hot) | ss_cold run void | open |
+| supply current, fast mode | 500 uA | 242.4 uA | tt | met |
+| supply current, standby, 5 uA loads | 60 uA | 36.8 uA | tt | met |
+| recycling charge ratio | 0.75 | 0.920 | tt | open |
+| VPP ripple (stretch) | 120 mV | 98.7 mV | ss_cold | met |
+| lowest VBB top plate minus VBB, regulation | -0.3 V | -0.217 V | ff_hot | met |
+| VPP top plate over its well, start-up | 0.3 V | 0.666 V | ff_hot | open |
 
-Open rows are listed in `signoff/pending`.
+The model, the sequencer's own sign-off benches, the drawn core and the planted faults are not built yet. Every open row and part stands in `signoff/pending` with its figure, the design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt.
 
 ## 3 Use
 

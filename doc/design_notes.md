@@ -2,6 +2,8 @@
 
 ## 1 Failures met and their fixes
 
+Each failure met while designing the first cut is listed below with its cause and fix. Figures are from the schematic.
+
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
 | top level | A 100 ns run took 64 s | 61 s of subcircuit and parameter expansion of about 1,700 kit transistors in the sequencer, and a 0.1 ns step limit | step limit raised to 1 ns; the expansion cost remains |
@@ -13,7 +15,32 @@
 | comparators | random decisions near the trip point | reltol of 1e-3 is about 1 mV at 1.2 V | comparator decks use reltol 1e-4 |
 | comparator_n | 30 mV offset | VREF kickback through its 1 kohm source | 5 pF MIM on INN inside the cell |
 | comparators | offset sigma near 8 to 9 mV | reset overlap and low input-pair gain | delayed weak tail, sigma 3.9 and 4.3 mV |
+| sign-off configuration | vpp_mean, vbb_mean and the start-up rows gave no value at ss_cold and ff_hot | the generated sequencer had only its `netlist` key, and a nominal run away from tt looks for its schematic | `schematic = "build/sequencer.spice"` beside it |
+| top level | with `abstol=1e-10 chgtol=1e-13` added to KLU, VPP climbed to 3.25 V in regulate at tt while VBB still regulated | the looser tolerances upset the VPP loop; the cause was not traced further | top-level decks keep the default tolerances and add only `klu` and `bypass=1`, whose figures agree with the default solver (VPP 3.013 V and 242.4 uA against 3.014 V and 242.4 uA) |
+| standby bench | no figure: a 14 us run held only 5 VPP transfers where 6 were needed, and cost about 20 CPU-minutes | with 5 uA loads each rail transfers only every 2.2 us | charge balance over one clear transfer of each rail in a 2.2 us run (section 3) |
+| recycle bench | ratio 0.981 from 5-cycle windows against 0.931 from 10-cycle windows | the rails drift from their preset for about 1.5 us after start, and the windows counted the charge stored on them | rails preset to the free-running levels with recycling (3.457 V, -1.685 V) and the charge left on each rail taken out of its window; 13.83 pC a cycle with recycling, equal to the last cycles of a 2.5 us run with recycling on throughout |
+| startup at ss_cold | VPP peaks at 1.51 V at 0.5 us, then sags to 1.09 V by 2.4 us and never enters its window | the same run with VH saved shows VH falling from 1.61 V to 0.70 V as VPP passes about 1.2 V: the VDD-side selector PMOS (gate at VPP) is off once VPP is within a threshold of VDD, and the VPP-side one waits for VPP a threshold above VDD, so the shifters drain the reservoir | open |
 
-## 2 CPU time
+## 2 Top-level benches
 
-One regulate run at tt (3 us) takes about 6 CPU-minutes, measured from a 1.5 us run of 3 min 13 s on one thread. This is over the 4-minute budget. The whole `signoff run` time was not measured yet.
+Every top-level deck runs the transient with `option klu bypass=1` and a 2 ns step limit. Bypass skips the evaluation of devices whose terminal voltages have not moved, which cuts the run time by about a quarter. A 0.5 us regulate run gave VPP and VBB equal to 0.1 mV with and without it, and the supply current within 0.4%. The sequencer's 1,510 kit transistors still take most of the device evaluations.
+
+The rails of the regulate bench are preset 20 mV beyond target. Both pumps run their first phase after reset, and the figures are taken between the first and last transfer of each rail after 0.3 us. The supply current is read over whole VPP periods, with the charge left on each rail taken out, counted twice for VPP (doubler) and once for VBB.
+
+## 3 Standby current by charge balance
+
+With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. The 2026-12-22 whole run gave 36.8 uA at tt: 13.3 uA idle, and transfers of 33.7 pC (VPP) and 18.2 pC (VBB) at 452 kHz and 447 kHz.
+
+## 4 CPU time
+
+The CPU time of each run is listed below, read from the run folders of the whole `signoff run` of 2026-12-22 on 8 cores, in seconds of wall time for each single-threaded ngspice run.
+
+| Bench | Runs | Time a run |
+|---|---|---|
+| regulate, 1.4 us | 21 | 111 to 151 s |
+| startup, 2.9 us | 3 | 223 to 234 s |
+| standby, 2.2 us | 1 | 102 s |
+| recycle, 1.6 us with its gate-charge companion | 1 | 148 s |
+| boost_supply_sweep | 6 | under 2 s |
+
+The whole `signoff run signoff/whalepump.toml` took 58.5 CPU-minutes of user time and 0.6 of system time, 8.6 minutes on 8 cores. The block-bench rows added after that run take about 2 CPU-minutes more. The first whole check had taken 240 CPU-minutes.
