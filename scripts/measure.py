@@ -151,7 +151,7 @@ def transfer_times(data, names, level, rising, start, stop):
 
 
 def transfer_window(transfers, start, stop, least):
-    """First and last transfer inside [start, stop], at least least periods apart."""
+    """First and last transfer inside [start, stop], with at least least periods between."""
     transfers = np.sort(np.asarray(transfers, dtype=float))
     inside = transfers[(transfers >= start) & (transfers <= stop)]
     if len(inside) < least + 1:

@@ -183,25 +183,16 @@ def standby_run(first, second, idle=20e-6, extra_vpp=10e-12, extra_vbb=4e-12):
     return time, current, vpp, vbb
 
 
-def test_standby_balance_known_answer():
-    time, current, vpp, vbb = standby_run(0.8e-6, 2.0e-6)
-    result = measure.standby_balance(time, current, vpp, vbb, [0.8e-6], [2.0e-6],
+@pytest.mark.parametrize("first, second", [(0.8e-6, 2.0e-6), (2.0e-6, 0.8e-6)],
+                         ids=["vpp_first", "vbb_first"])
+def test_standby_balance_known_answer(first, second):
+    time, current, vpp, vbb = standby_run(first, second)
+    result = measure.standby_balance(time, current, vpp, vbb, [first], [second],
                                      0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
     # VPP transfers at 30 mV/us / 60 mV = 500 kHz, VBB at 750 kHz
     assert result["idle"] == pytest.approx(20e-6, rel=1e-3)
     assert result["vpp"]["rate"] == pytest.approx(500e3, rel=1e-2)
     assert result["vbb"]["rate"] == pytest.approx(750e3, rel=1e-2)
-    assert result["vpp"]["charge"] == pytest.approx(10e-12, rel=1e-2)
-    assert result["vbb"]["charge"] == pytest.approx(4e-12, rel=1e-2)
-    expected = 20e-6 + 500e3 * 10e-12 + 750e3 * 4e-12
-    assert result["average"] == pytest.approx(expected, rel=1e-2)
-
-
-def test_standby_balance_either_rail_first():
-    # unequal transfer charges, VBB first: the same answer
-    time, current, vpp, vbb = standby_run(2.0e-6, 0.8e-6)
-    result = measure.standby_balance(time, current, vpp, vbb, [2.0e-6], [0.8e-6],
-                                     0.2e-6, 2.9e-6, 125e-9, 275e-9, 200e-9)
     assert result["vpp"]["charge"] == pytest.approx(10e-12, rel=1e-2)
     assert result["vbb"]["charge"] == pytest.approx(4e-12, rel=1e-2)
     expected = 20e-6 + 500e3 * 10e-12 + 750e3 * 4e-12
@@ -275,15 +266,20 @@ def test_regulate_prints_figures(tmp_path, capsys):
     assert float(lines["idd_avg_ua"]) == pytest.approx(300, rel=1e-3)
 
 
-def test_recycle_ratio_known(tmp_path, capsys):
+def recycle_figures(folder, capsys, current, vpp, vbb):
+    """Run the recycle measure on a 4 us record and return its figures."""
     time = np.arange(0, 4e-6, 1e-10)
-    current = np.where(time < 2e-6, 30e-6, 40e-6)
-    vpp = 3.4 * np.ones_like(time)
-    vbb = -1.6 * np.ones_like(time)
-    write(tmp_path / "recycle.dat", ["time", "idrv", "vpp", "vbb"], [time, current, vpp, vbb])
-    assert measure.main(["--folder", str(tmp_path), "recycle", "--on-start", "0.5e-6",
+    write(folder / "recycle.dat", ["time", "idrv", "vpp", "vbb"],
+          [time, current(time), vpp(time), vbb(time)])
+    assert measure.main(["--folder", str(folder), "recycle", "--on-start", "0.5e-6",
                          "--off-start", "2.5e-6"]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_recycle_ratio_known(tmp_path, capsys):
+    lines = recycle_figures(tmp_path, capsys,
+                            lambda t: np.where(t < 2e-6, 30e-6, 40e-6),
+                            lambda t: 3.4 + 0 * t, lambda t: -1.6 + 0 * t)
     assert float(lines["charge_ratio"]) == pytest.approx(0.75, rel=1e-3)
     assert float(lines["qdrv_off_pc"]) == pytest.approx(4.0, rel=1e-3)
 
@@ -291,14 +287,10 @@ def test_recycle_ratio_known(tmp_path, capsys):
 def test_recycle_takes_out_rail_drift(tmp_path, capsys):
     # 4 pC a cycle throughout; while recycling VPP rises 10 mV and VBB falls
     # 5 mV over the ten cycles, 3 pC that the plate-driver supply stored
-    time = np.arange(0, 4e-6, 1e-10)
-    current = 40e-6 * np.ones_like(time)
-    vpp = 3.4 + np.interp(time, [0.5e-6, 1.5e-6], [0, 0.01])
-    vbb = -1.6 - np.interp(time, [0.5e-6, 1.5e-6], [0, 0.005])
-    write(tmp_path / "recycle.dat", ["time", "idrv", "vpp", "vbb"], [time, current, vpp, vbb])
-    assert measure.main(["--folder", str(tmp_path), "recycle", "--on-start", "0.5e-6",
-                         "--off-start", "2.5e-6"]) == 0
-    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = recycle_figures(tmp_path, capsys,
+                            lambda t: 40e-6 + 0 * t,
+                            lambda t: 3.4 + np.interp(t, [0.5e-6, 1.5e-6], [0, 0.01]),
+                            lambda t: -1.6 - np.interp(t, [0.5e-6, 1.5e-6], [0, 0.005]))
     assert float(lines["qdrv_on_pc"]) == pytest.approx(3.7, rel=1e-3)
     assert float(lines["charge_ratio"]) == pytest.approx(0.925, rel=1e-3)
 
