@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding on the plan, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it. Figures are from the whole ``signoff run`` of 2026-12-22 on the schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding on the plan, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it. Figures are from ``.ci/run`` in a clean clone on 2026-12-22, on the schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -25,12 +25,12 @@ The table keeps each finding on the plan, its fix, and the run that covers it. D
      - recycling switch closes while drivers drive
      - high
      - drivers three-state from the start of an armed dead slot; recycling at mid-slot
-     - plate_driver_gap, rows recycle_break_gap and recycle_make_gap: break gap 12.1, 12.0 and 12.2 ns, make gap 1.26, 1.54 and 1.03 ns (single runs before the rows were added)
+     - plate_driver_gap, rows recycle_break_gap and recycle_make_gap: break gap 12.1, 12.0 and 12.2 ns, make gap 1.26, 1.54 and 1.03 ns
    * - DR-4
      - comparator_p loses its decision at reset
      - high
      - NOR latch, decision registered at mid dead slot
-     - comparator_p_block, row cmp_p_hold: hold_ok = 1 at every corner (single runs before the row was added); regulate at ff_hot: mean VBB -1.021 V
+     - comparator_p_block, row cmp_p_hold: hold_ok = 1 at every corner; regulate at ff_hot: mean VBB -1.021 V
    * - DR-5
      - top plates overshoot their rails
      - medium
@@ -50,7 +50,7 @@ The table keeps each finding on the plan, its fix, and the run that covers it. D
      - CI budget
      - medium
      - KLU with bypass, regulate over 1.4 us with preset rails, start-up over 2.9 us, standby by charge balance
-     - whole run: 58.5 CPU-minutes, 8.6 minutes on 8 cores; regulate 111 to 151 s a run, startup 223 to 234 s
+     - whole ``.ci/run``: 67.9 CPU-minutes (user plus system), 9.9 minutes on 8 cores; regulate 111 to 151 s a run, startup 223 to 234 s, from the run folders of the whole ``signoff run`` in the work tree
    * - DR-9
      - standby figure depends on its window
      - medium

@@ -17,7 +17,7 @@ whalepump is a transistor-level SKY130 IP that generates both transfer-gate rail
 
 ## 2 Results
 
-The table below gives the worst figure of each row over tt, ss_cold and ff_hot, from the whole `signoff run signoff/whalepump.toml` of 2026-12-22. Every figure comes from the schematic, since no extracted layout exists yet, and every analog block and the sequencer run as transistors. The window rows include six mismatch samples at each corner.
+The table below gives the worst figure of each row over tt, ss_cold and ff_hot, from `.ci/run` in a clean clone on 2026-12-22, which ended SIGNOFF OPEN. Every figure comes from the schematic, since no extracted layout exists yet, and every analog block and the sequencer run as transistors. The window rows include six mismatch samples at each corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
@@ -34,8 +34,11 @@ The table below gives the worst figure of each row over tt, ss_cold and ff_hot, 
 | VPP ripple (stretch) | 120 mV | 98.7 mV | ss_cold | met |
 | lowest VBB top plate minus VBB, regulation | -0.3 V | -0.217 V | ff_hot | met |
 | VPP top plate over its well, start-up | 0.3 V | 0.666 V | ff_hot | open |
+| break-before-make gaps of the plate driver | 0.5 ns | 1.03 ns (make) | ff_hot | met |
 
-The model, the sequencer's own sign-off benches, the drawn core and the planted faults are not built yet. Every open row and part stands in `signoff/pending` with its figure, the design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt.
+That `.ci/run` took 67.9 CPU-minutes (user plus system), 9.9 minutes on 8 cores.
+
+The model, the sequencer's own sign-off benches, the drawn core and the planted faults are not built yet. Every open row and part stands in `signoff/pending` with its figure, the design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it (schematic, the same run as the row figures).
 
 ## 3 Use
 

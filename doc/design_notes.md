@@ -29,7 +29,7 @@ The rails of the regulate bench are preset 20 mV beyond target. Both pumps run t
 
 ## 3 Standby current by charge balance
 
-With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. The 2026-12-22 whole run gave 36.8 uA at tt: 13.3 uA idle, and transfers of 33.7 pC (VPP) and 18.2 pC (VBB) at 452 kHz and 447 kHz.
+With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 36.8 uA at tt: 13.3 uA idle, and transfers of 33.7 pC (VPP) and 18.2 pC (VBB) at 452 kHz and 447 kHz.
 
 ## 4 CPU time
 
@@ -43,4 +43,4 @@ The CPU time of each run is listed below, read from the run folders of the whole
 | recycle, 1.6 us with its gate-charge companion | 1 | 148 s |
 | boost_supply_sweep | 6 | under 2 s |
 
-The whole `signoff run signoff/whalepump.toml` took 58.5 CPU-minutes of user time and 0.6 of system time, 8.6 minutes on 8 cores. The block-bench rows added after that run take about 2 CPU-minutes more. The first whole check had taken 240 CPU-minutes.
+The whole `signoff run signoff/whalepump.toml` in the work tree took 58.5 CPU-minutes of user time and 0.6 of system time, 8.6 minutes on 8 cores. The whole `.ci/run` in a clean clone, with the block-bench rows added after that run, took 67.3 CPU-minutes of user time and 0.6 of system time (67.9 in all), 9.9 minutes on 8 cores. Both gave the same figure for every row they share. The first whole check had taken 240 CPU-minutes.
