@@ -150,6 +150,17 @@ def transfer_times(data, names, level, rising, start, stop):
     return np.sort(np.concatenate(found))
 
 
+def rail_transfers(data, start, stop):
+    """Output-switch closing times of each rail, from the sequencer's commands.
+
+    A VPP output switch closes when its p_off command falls, a VBB one when
+    its n_out command rises.
+    """
+    level = 0.5 * float(np.median(data["vdd"]))
+    return (transfer_times(data, ["p_off1", "p_off2"], level, False, start, stop),
+            transfer_times(data, ["n_out1", "n_out2"], level, True, start, stop))
+
+
 def transfer_window(transfers, start, stop, least):
     """First and last transfer inside [start, stop], with at least least periods between."""
     transfers = np.sort(np.asarray(transfers, dtype=float))
@@ -305,11 +316,7 @@ def regulate(folder, start, stop, least, cvpp, cvbb):
                        ["vpp", "vbb", "idd", "p_off1", "p_off2", "n_out1",
                         "n_out2", "vdd"])
     time = data["time"]
-    level = 0.5 * float(np.median(data["vdd"]))
-    vpp_transfers = transfer_times(data, ["p_off1", "p_off2"], level, False,
-                                   start, stop)
-    vbb_transfers = transfer_times(data, ["n_out1", "n_out2"], level, True,
-                                   start, stop)
+    vpp_transfers, vbb_transfers = rail_transfers(data, start, stop)
     vpp_begin, vpp_end, vpp_periods = transfer_window(vpp_transfers, start, stop, least)
     vbb_begin, vbb_end, vbb_periods = transfer_window(vbb_transfers, start, stop, least)
     vpp_min, vpp_max, vpp_mean = window_stats(time, data["vpp"], vpp_begin, vpp_end)
@@ -345,11 +352,8 @@ def standby(folder, start, stop, before, after, period):
                         "n_out2", "vdd"])
     time = data["time"]
     _span(time, start, stop)
-    level = 0.5 * float(np.median(data["vdd"]))
-    vpp_transfers = transfer_times(data, ["p_off1", "p_off2"], level, False,
-                                   None, None)
-    vbb_transfers = transfer_times(data, ["n_out1", "n_out2"], level, True,
-                                   None, None)
+    # transfers outside the window still mark their stretch as busy
+    vpp_transfers, vbb_transfers = rail_transfers(data, None, None)
     result = standby_balance(time, data["idd"], data["vpp"], data["vbb"],
                              vpp_transfers, vbb_transfers, start, stop,
                              before, after, period)

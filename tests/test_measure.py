@@ -295,6 +295,22 @@ def test_recycle_takes_out_rail_drift(tmp_path, capsys):
     assert float(lines["charge_ratio"]) == pytest.approx(0.925, rel=1e-3)
 
 
+def test_standby_prints_figures(tmp_path, capsys):
+    time, current, vpp, vbb = standby_run(0.8e-6, 2.0e-6)
+    vdd = 1.8 * np.ones_like(time)
+    p_off1 = np.where((time >= 0.8e-6) & (time < 0.9e-6), 0.0, 1.8)
+    n_out1 = np.where((time >= 2.0e-6) & (time < 2.1e-6), 1.8, 0.0)
+    write(tmp_path / "standby.dat",
+          ["time", "idd", "vpp", "vbb", "p_off1", "p_off2", "n_out1", "n_out2", "vdd"],
+          [time, current, vpp, vbb, p_off1, vdd, n_out1, 0 * time, vdd])
+    assert measure.main(["--folder", str(tmp_path), "standby", "--start", "0.2e-6",
+                         "--stop", "2.9e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    expected = 20 + 500e3 * 10e-12 * 1e6 + 750e3 * 4e-12 * 1e6
+    assert float(lines["idd_avg_ua"]) == pytest.approx(expected, rel=2e-2)
+    assert (float(lines["vpp_transfers"]), float(lines["vbb_transfers"])) == (1, 1)
+
+
 def test_recycle_missing_rail_fails(tmp_path):
     time = np.arange(0, 4e-6, 1e-10)
     write(tmp_path / "recycle.dat", ["time", "idrv"], [time, 40e-6 * np.ones_like(time)])
