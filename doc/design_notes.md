@@ -29,11 +29,11 @@ The rails of the regulate bench are preset 20 mV beyond target. Both pumps run t
 
 ## 3 Standby current by charge balance
 
-With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 36.8 uA at tt: 13.3 uA idle, and transfers of 33.7 pC (VPP) and 18.2 pC (VBB) at 452 kHz and 447 kHz.
+With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 36.8 uA at tt on the schematic: 13.3 uA idle, and transfers of 33.7 pC (VPP) and 18.2 pC (VBB) at 452 kHz and 447 kHz.
 
 ## 4 CPU time
 
-The CPU time of each run is listed below, read from the run folders of the whole `signoff run` of 2026-12-22 on 8 cores, in seconds of wall time for each single-threaded ngspice run.
+The CPU time of each run is listed below, read from the run folders of the whole `signoff run` of 2026-12-22 on the schematic, 8 cores, in seconds of wall time for each single-threaded ngspice run.
 
 | Bench | Runs | Time a run |
 |---|---|---|
