@@ -24,13 +24,13 @@ rlk2   lock2_src lock2     100
 * ----------------------------------------------------------------------------
 * Selectors and level-shifter load
 * ----------------------------------------------------------------------------
-* The load stands for four level_shift_hi outputs switching 1 pF each at
-* 10 MHz, taken as its 33 uA average.
+* The load stands for the four level_shift_hi outputs in fast mode: 2 pC
+* drawn in 2.5 ns at every 25 ns slot edge, 80 uA on average.
 
 xbs1   lock1 vh1 vdd1 vpp1 0  boost_supply
 xbs2   lock2 vh2 vdd2 vpp2 0  boost_supply
-iload1 vh1       0         33u
-iload2 vh2       0         33u
+iload1 vh1       0         pulse(0 0.8m 10n 0.5n 0.5n 2n 25n)
+iload2 vh2       0         pulse(0 0.8m 10n 0.5n 0.5n 2n 25n)
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -64,9 +64,14 @@ echo "vh_gap_lock_v = $&gl"
 echo "vh_gap_nolock_32_v = $&gnl32"
 echo "vh_gap_lock_32_v = $&gl32"
 
-* lowest VH while VPP rises, LOCK low
+* lowest VH while VPP rises, LOCK low, and its margin below the higher input
 meas tran vhmin min v(vh1) from=0.2u to=3.4u
 echo "vh_min_v = $&vhmin"
+let vmax1 = (v(vdd1) + v(vpp1) + abs(v(vdd1) - v(vpp1))) / 2
+let margin1 = v(vh1) - vmax1
+meas tran vhmargin min margin1 from=0.2u to=3.9u
+echo "vh_margin_v = $&vhmargin"
+
 .endc
 
 .end
