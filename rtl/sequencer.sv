@@ -97,12 +97,10 @@ module sequencer (
 
   logic started;
   logic half_p, half_n;
-  logic float_p, float_n;
   logic run_p, run_n;
   logic reached_p, reached_n;
   logic entering_dead;
   logic level_p, level_n;
-  logic drive_p, drive_n;
 
   // next slot is a dead slot
   assign entering_dead = started && !cmp_clk;
@@ -111,10 +109,6 @@ module sequencer (
   assign level_p = half_p ^ run_p;
   assign level_n = half_n ^ run_n;
 
-  // drivers stay on unless the next slot is an armed dead slot
-  assign drive_p = !(entering_dead && rec_en && reached_p);
-  assign drive_n = !(entering_dead && rec_en && reached_n);
-
   always_ff @(posedge slot_clk or negedge reset_n)
     if (!reset_n) begin
       started <= 1'b0;
@@ -122,28 +116,23 @@ module sequencer (
       standby <= 1'b0;
       half_p  <= 1'b0;
       half_n  <= 1'b0;
-      float_p <= 1'b0;
-      float_n <= 1'b0;
     end else begin
       started <= 1'b1;
       cmp_clk <= entering_dead;
       standby <= stby_sample;
       half_p  <= half_p ^ (entering_dead && run_p);
       half_n  <= half_n ^ (entering_dead && run_n);
-      float_p <= !drive_p;
-      float_n <= !drive_n;
     end
 
   // --------------------------------------------------------------------------
   // Comparator sampling
   // --------------------------------------------------------------------------
   // Sampled at the falling edge that ends the first half of the last period
-  // of a dead slot, so the recycling and restore flags change half a period
-  // away from every slot-clock edge.
+  // of a dead slot. A pump that runs next with recycling armed floats its
+  // drivers there and closes its recycling switch until the slot ends; a
+  // pump that skips keeps its plates driven.
 
   logic recycle_p, recycle_n;
-  logic restore_high_p, restore_low_p;
-  logic restore_high_n, restore_low_n;
   logic run_next_p, run_next_n;
 
   assign run_next_p = reg_off || !vpp_high;
@@ -151,16 +140,12 @@ module sequencer (
 
   always_ff @(negedge sample_clk or negedge reset_n)
     if (!reset_n) begin
-      run_p          <= 1'b1;
-      run_n          <= 1'b1;
-      reached_p      <= 1'b0;
-      reached_n      <= 1'b0;
-      recycle_p      <= 1'b0;
-      recycle_n      <= 1'b0;
-      restore_high_p <= 1'b0;
-      restore_low_p  <= 1'b0;
-      restore_high_n <= 1'b0;
-      restore_low_n  <= 1'b0;
+      run_p     <= 1'b1;
+      run_n     <= 1'b1;
+      reached_p <= 1'b0;
+      reached_n <= 1'b0;
+      recycle_p <= 1'b0;
+      recycle_n <= 1'b0;
     end else begin
       if (cmp_clk) begin
         run_p     <= run_next_p;
@@ -168,12 +153,8 @@ module sequencer (
         reached_p <= reached_p || vpp_high;
         reached_n <= reached_n || vbb_low;
       end
-      recycle_p      <= cmp_clk && float_p && run_next_p;
-      recycle_n      <= cmp_clk && float_n && run_next_n;
-      restore_high_p <= cmp_clk && float_p && !run_next_p && half_p;
-      restore_low_p  <= cmp_clk && float_p && !run_next_p && !half_p;
-      restore_high_n <= cmp_clk && float_n && !run_next_n && half_n;
-      restore_low_n  <= cmp_clk && float_n && !run_next_n && !half_n;
+      recycle_p <= cmp_clk && rec_en && reached_p && run_next_p;
+      recycle_n <= cmp_clk && rec_en && reached_n && run_next_n;
     end
 
   // --------------------------------------------------------------------------
@@ -210,9 +191,11 @@ module sequencer (
   // --------------------------------------------------------------------------
   // Bottom-plate drivers
   // --------------------------------------------------------------------------
-  // Each driver input is a slot-clock register ORed with a sample-clock
-  // restore flag. Only one of the two can change at any edge, so the OR
-  // cannot glitch.
+  // The drivers hold their plates through the first half of every dead slot
+  // and float only while the recycling switch is closed. The recycling gate
+  // driver turns on a few ns late, so the drivers are off before the plates
+  // are shorted. At the end of the slot the slot registers and cmp_clk switch
+  // on the same edge, and the drivers' slow turn-on masks that skew.
 
   logic p_up1_slot, p_dn1_slot, p_up2_slot, p_dn2_slot;
   logic n_up1_slot, n_dn1_slot, n_up2_slot, n_dn2_slot;
@@ -228,24 +211,24 @@ module sequencer (
       n_up2_slot <= 1'b1;
       n_dn2_slot <= 1'b0;
     end else begin
-      p_up1_slot <= drive_p && level_p;
-      p_dn1_slot <= drive_p && !level_p;
-      p_up2_slot <= drive_p && !level_p;
-      p_dn2_slot <= drive_p && level_p;
-      n_up1_slot <= drive_n && !level_n;
-      n_dn1_slot <= drive_n && level_n;
-      n_up2_slot <= drive_n && level_n;
-      n_dn2_slot <= drive_n && !level_n;
+      p_up1_slot <= level_p;
+      p_dn1_slot <= !level_p;
+      p_up2_slot <= !level_p;
+      p_dn2_slot <= level_p;
+      n_up1_slot <= !level_n;
+      n_dn1_slot <= level_n;
+      n_up2_slot <= level_n;
+      n_dn2_slot <= !level_n;
     end
 
-  assign p_up1 = p_up1_slot || restore_high_p;
-  assign p_dn1 = p_dn1_slot || restore_low_p;
-  assign p_up2 = p_up2_slot || restore_low_p;
-  assign p_dn2 = p_dn2_slot || restore_high_p;
-  assign n_up1 = n_up1_slot || restore_low_n;
-  assign n_dn1 = n_dn1_slot || restore_high_n;
-  assign n_up2 = n_up2_slot || restore_high_n;
-  assign n_dn2 = n_dn2_slot || restore_low_n;
+  assign p_up1 = p_up1_slot && !p_rec;
+  assign p_dn1 = p_dn1_slot && !p_rec;
+  assign p_up2 = p_up2_slot && !p_rec;
+  assign p_dn2 = p_dn2_slot && !p_rec;
+  assign n_up1 = n_up1_slot && !n_rec;
+  assign n_dn1 = n_dn1_slot && !n_rec;
+  assign n_up2 = n_up2_slot && !n_rec;
+  assign n_dn2 = n_dn2_slot && !n_rec;
 
   // --------------------------------------------------------------------------
   // Recycling and lock

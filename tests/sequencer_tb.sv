@@ -137,7 +137,7 @@ module sequencer_tb;
     sampled = 1'b0;
     for (int pump = 0; pump < 2; pump++) begin
       if (ran[pump]) half[pump] = !half[pump];
-      armed[pump] = rec_en && reached[pump];
+      armed[pump] = 1'b0;
     end
   endtask
 
@@ -170,6 +170,8 @@ module sequencer_tb;
 
   always @(negedge clk)
     if (en && release_count == 3 && dead && period == slot_periods - 1) begin
+      armed[0]   = rec_en && reached[0];
+      armed[1]   = rec_en && reached[1];
       run[0]     = reg_off || !vpp_high;
       run[1]     = reg_off || !vbb_low;
       reached[0] = reached[0] || vpp_high;
@@ -230,12 +232,12 @@ module sequencer_tb;
       end
     end else begin
       for (int pump = 0; pump < 2; pump++)
-        if (armed[pump] && !(sampled && !run[pump])) begin
+        if (sampled && armed[pump] && run[pump]) begin
           for (int cap = 1; cap <= 2; cap++) begin
             up[pump][cap] = 1'b0;
             dn[pump][cap] = 1'b0;
           end
-          rec[pump] = sampled;
+          rec[pump] = 1'b1;
         end
     end
 

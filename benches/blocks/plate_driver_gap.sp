@@ -18,17 +18,18 @@ vtop   top       0         0
 * ----------------------------------------------------------------------------
 * Sequencer outputs, 25 ns slots
 * ----------------------------------------------------------------------------
-* Slots 1, 3 and 5 recycle. Slot 7 holds the drivers, and at 200 ns each
-* driver goes straight from one rail to the other.
-
+* Slots 1, 3 and 5 recycle. The sequencer floats both drivers on the same
+* mid-slot edge that raises the recycling request, and drives the new levels
+* when the request falls. Slot 7 holds the drivers, and at 200 ns each driver
+* goes straight from one rail to the other.
 .param t1 = 0.3n
-vupa   up_a_src  0  pwl(0 0  50n 0 {50n+t1} {vdd}  75n {vdd} {75n+t1} 0
+vupa   up_a_src  0  pwl(0 0  50n 0 {50n+t1} {vdd}  87.5n {vdd} {87.5n+t1} 0
 +                       150n 0 {150n+t1} {vdd}  200n {vdd} {200n+t1} 0)
-vdna   dn_a_src  0  pwl(0 {vdd}  25n {vdd} {25n+t1} 0  100n 0 {100n+t1} {vdd}
-+                       125n {vdd} {125n+t1} 0  200n 0 {200n+t1} {vdd})
-vupb   up_b_src  0  pwl(0 {vdd}  25n {vdd} {25n+t1} 0  100n 0 {100n+t1} {vdd}
-+                       125n {vdd} {125n+t1} 0  200n 0 {200n+t1} {vdd})
-vdnb   dn_b_src  0  pwl(0 0  50n 0 {50n+t1} {vdd}  75n {vdd} {75n+t1} 0
+vdna   dn_a_src  0  pwl(0 {vdd}  37.5n {vdd} {37.5n+t1} 0  100n 0 {100n+t1} {vdd}
++                       137.5n {vdd} {137.5n+t1} 0  200n 0 {200n+t1} {vdd})
+vupb   up_b_src  0  pwl(0 {vdd}  37.5n {vdd} {37.5n+t1} 0  100n 0 {100n+t1} {vdd}
++                       137.5n {vdd} {137.5n+t1} 0  200n 0 {200n+t1} {vdd})
+vdnb   dn_b_src  0  pwl(0 0  50n 0 {50n+t1} {vdd}  87.5n {vdd} {87.5n+t1} 0
 +                       150n 0 {150n+t1} {vdd}  200n {vdd} {200n+t1} 0)
 vrec   rec_src   0  pwl(0 0  37.5n 0 {37.5n+t1} {vdd}  50n {vdd} {50n+t1} 0
 +                       87.5n 0 {87.5n+t1} {vdd}  100n {vdd} {100n+t1} 0
@@ -53,10 +54,9 @@ voutb  drive_b   plate_b   0
 * Recycling gate
 * ----------------------------------------------------------------------------
 
-xi1    rec    0 0 vdrv_r vdrv_r  rec_p  sky130_fd_sc_hd__inv_4
-xi2    rec_p  0 0 vdrv_r vdrv_r  rec_n  sky130_fd_sc_hd__inv_4
-xtgn   plate_a rec_n plate_b 0      sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xtgp   plate_a rec_p plate_b vdrv_r sky130_fd_pr__pfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xrd    rec    rec_n rec_p vdrv_r 0  recycle_driver
+xtgn   plate_a rec_n plate_b 0      sky130_fd_pr__nfet_01v8 w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtgp   plate_a rec_p plate_b vdrv_r sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ----------------------------------------------------------------------------
 * Flying capacitors and bottom-plate parasitics
@@ -124,10 +124,10 @@ let recp = vs - v(rec_p)
 let recn = v(rec_n)
 
 * break, slot 3
-meas tran off1 when pga=0.3 fall=1 from=74n
-meas tran off2 when ngb=0.3 fall=1 from=74n
-meas tran recon1 when recp=0.3 rise=1 from=80n
-meas tran recon2 when recn=0.3 rise=1 from=80n
+meas tran off1 when pga=0.3 fall=1 from=86n
+meas tran off2 when ngb=0.3 fall=1 from=86n
+meas tran recon1 when recp=0.3 rise=1 from=86n
+meas tran recon2 when recn=0.3 rise=1 from=86n
 let brk = (min(recon1, recon2) - max(off1, off2))*1e9
 echo "gap_break_ns = $&brk"
 
@@ -146,9 +146,9 @@ echo "gap_make_ns = $&mk"
 * turn-on and turn-off delays
 meas tran tin1 when v(up_a)=0.5*vs rise=1 from=49n
 meas tran tin2 when v(dn_a)=0.5*vs rise=1 from=99n
-meas tran tin3 when v(up_a)=0.5*vs fall=1 from=74n
-meas tran tin4 when v(dn_a)=0.5*vs fall=1 from=124n
-meas tran tnd when nga=0.3 fall=1 from=124n
+meas tran tin3 when v(up_a)=0.5*vs fall=1 from=86n
+meas tran tin4 when v(dn_a)=0.5*vs fall=1 from=136n
+meas tran tnd when nga=0.3 fall=1 from=136n
 let tonmax = max(mk1d - tin1, mk2e - tin2)*1e9
 let tonmin = min(mk1d - tin1, mk2e - tin2)*1e9
 let toff = max(off1 - tin3, tnd - tin4)*1e9
