@@ -23,8 +23,8 @@ xn3  sense    lockb    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=8     ad
 * selector gates, on VH
 xp4  gate_vpp sense    VH   VH   sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xn4  gate_vpp sense    VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xp5  gate_vdd gate_vpp VH   VH   sky130_fd_pr__pfet_g5v0d10v5 w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xn5  gate_vdd gate_vpp VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xp5  gate_vdd gate_vpp VH   VH   sky130_fd_pr__pfet_g5v0d10v5 w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58   $ drives the precharge gates too
+xn5  gate_vdd gate_vpp VSS  VSS  sky130_fd_pr__nfet_g5v0d10v5 w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * selector, wells at VH
 * The VPP-gated device charges VH from VDD at enable, before the gate
@@ -34,6 +34,16 @@ xp7  VH       gate_vdd VDD  VH   sky130_fd_pr__pfet_g5v0d10v5 w=20    l=0.5   ad
 xp8  VH       gate_vdd VDD  VH   sky130_fd_pr__pfet_g5v0d10v5 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
 xp9  VH       gate_vpp VPP  VH   sky130_fd_pr__pfet_g5v0d10v5 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
 xp10 VH       gate_vpp VPP  VH   sky130_fd_pr__pfet_g5v0d10v5 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
+
+* VPP precharge
+* Brings VPP to VDD within the two clocks before the first transfer, so that
+* a top plate charged to VDD does not dump into a low VPP and drag its
+* floating bottom plate below ground. It shares the gate of the VDD side of
+* the selector, so it turns off once VPP passes VDD.
+xp11 VPP      gate_vdd VDD  VH   sky130_fd_pr__pfet_g5v0d10v5 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58  $ about 130 ohm, 26 ns into 200 pF
+xp12 VPP      gate_vdd VDD  VH   sky130_fd_pr__pfet_g5v0d10v5 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
+xp13 VPP      gate_vdd VDD  VH   sky130_fd_pr__pfet_g5v0d10v5 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
+xp14 VPP      gate_vdd VDD  VH   sky130_fd_pr__pfet_g5v0d10v5 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
 
 * reservoir, about 11 pF
 xc1  VH       VSS      sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -2,7 +2,7 @@
 * plate_driver.spice            slew-limited bottom-plate driver
 * ============================================================================
 
-.subckt plate_driver UP DN PLATE VDRV VSS
+.subckt plate_driver UP DN PLATE VDRV VSS wp=27 wn=9
 
 * pmos path, slow on and fast off
 xp1  upb    UP     VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -40,8 +40,11 @@ xn11 ngb    ng     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.243
 
 * output stage
 * The final devices are kept small on purpose. Their saturation current sets
-* the plate slew (about 13 ns for a full swing into 33 pF at tt).
-xp12 PLATE  pg     VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=27    l=0.15  ad=7.83   as=7.83   pd=54.58  ps=54.58
-xn12 PLATE  ng     VSS    VSS   sky130_fd_pr__nfet_01v8 w=9     l=0.15  ad=2.61   as=2.61   pd=18.58  ps=18.58
+* the plate slew (about 13 ns for a full swing into 33 pF at tt), and with a
+* top plate on its output switch it also sets the plate's excursion beyond
+* the rail (driver current times switch resistance). The VBB drivers take
+* two thirds of the width for their smaller capacitors.
+xp12 PLATE  pg     VDRV   VDRV  sky130_fd_pr__pfet_01v8 w={wp}  l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+xn12 PLATE  ng     VSS    VSS   sky130_fd_pr__nfet_01v8 w={wn}  l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 
 .ends plate_driver

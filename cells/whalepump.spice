@@ -20,14 +20,12 @@ Xseq CLK EN STBY REC_EN REG_OFF vpp_high vbb_low cmp_clk
 * ----------------------------------------------------------------------------
 Xdrv_p1 p_up1 p_dn1 pb1 VDRV VSS plate_driver
 Xdrv_p2 p_up2 p_dn2 pb2 VDRV VSS plate_driver
-Xdrv_n1 n_up1 n_dn1 nb1 VDRV VSS plate_driver
-Xdrv_n2 n_up2 n_dn2 nb2 VDRV VSS plate_driver
+Xdrv_n1 n_up1 n_dn1 nb1 VDRV VSS plate_driver wp=18 wn=6
+Xdrv_n2 n_up2 n_dn2 nb2 VDRV VSS plate_driver wp=18 wn=6
 
 * recycling gates, on VDRV so that their charge is counted against recycling
-Xrec_p1 p_rec VSS VSS VDRV VDRV prec_b sky130_fd_sc_hd__inv_2
-Xrec_p2 prec_b VSS VSS VDRV VDRV prec sky130_fd_sc_hd__inv_2
-Xrec_n1 n_rec VSS VSS VDRV VDRV nrec_b sky130_fd_sc_hd__inv_2
-Xrec_n2 nrec_b VSS VSS VDRV VDRV nrec sky130_fd_sc_hd__inv_2
+Xrec_p  p_rec prec prec_b VDRV VSS recycle_driver
+Xrec_n  n_rec nrec nrec_b VDRV VSS recycle_driver
 
 * ----------------------------------------------------------------------------
 * Boosted drive and level shifters
