@@ -22,7 +22,8 @@ Rregoff regoff_src reg_off  100
 
 .control
 set num_threads=1
-save vpp vbb vdd i(vvdd) i(vvdrv) xdut.pt1 xdut.pt2 xdut.pw1 xdut.pw2 xdut.nt1 xdut.nt2
+save vpp vbb vdd vdrv i(vvdd) i(vvdrv)
+save xdut.pt1 xdut.pt2 xdut.pw1 xdut.pw2 xdut.nt1 xdut.nt2 xdut.pb1 xdut.pb2 xdut.nb1 xdut.nb2
 save xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out2
 option klu bypass=1
 tran 2n 1.4u
@@ -37,18 +38,18 @@ set wr_singlescale
 set wr_vecnames
 wrdata regulate.dat vpp vbb idd p_off1 p_off2 n_out1 n_out2 vdd
 
-* top-plate excursions over the window
-* element-wise max and min of two waveforms
-let ow1 = v(xdut.pt1) - v(xdut.pw1)
-let ow2 = v(xdut.pt2) - v(xdut.pw2)
-let pt_over_well = (ow1 + ow2 + abs(ow1 - ow2)) / 2
-let nt_over_vbb = (v(xdut.nt1) + v(xdut.nt2) - abs(v(xdut.nt1) - v(xdut.nt2))) / 2 - v(vbb)
-let pt_low = (v(xdut.pt1) + v(xdut.pt2) - abs(v(xdut.pt1) - v(xdut.pt2))) / 2
-meas tran vpp_plate_over_well max pt_over_well from=0.3u to=1.4u
-meas tran vpp_plate_min min pt_low from=0.3u to=1.4u
-meas tran vbb_plate_below min nt_over_vbb from=0.3u to=1.4u
-echo "vpp_plate_over_well_v = $&vpp_plate_over_well"
-echo "vpp_plate_min_v = $&vpp_plate_min"
-echo "vbb_plate_excursion_v = $&vbb_plate_below"
+* plate waveforms for the excursion figures
+let pt1 = v(xdut.pt1)
+let pt2 = v(xdut.pt2)
+let pw1 = v(xdut.pw1)
+let pw2 = v(xdut.pw2)
+let nt1 = v(xdut.nt1)
+let nt2 = v(xdut.nt2)
+let pb1 = v(xdut.pb1)
+let pb2 = v(xdut.pb2)
+let nb1 = v(xdut.nb1)
+let nb2 = v(xdut.nb2)
+wrdata plates.dat pt1 pt2 pw1 pw2 nt1 nt2 pb1 pb2 nb1 nb2 vbb vdrv
+
 .endc
 .end

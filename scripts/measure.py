@@ -305,6 +305,41 @@ def charge_per_cycle(time, current, start, cycles, period, rails=None):
                                   cvbb, gain_vpp, gain_vbb) * period
 
 
+PLATE_NODES = ["pt1", "pt2", "pw1", "pw2", "nt1", "nt2", "pb1", "pb2", "nb1",
+               "nb2", "vbb", "vdrv"]
+
+
+def plate_excursions(data, start, stop):
+    """Worst excursions of the top and bottom plates inside the window.
+
+    A VPP top plate must stay above ground and below its switched n-well, a
+    VBB top plate above VBB, and every bottom plate between VSS and VDRV.
+    """
+    _span(data["time"], start, stop)
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    pick = {name: data[name][inside] for name in PLATE_NODES}
+    bottom = np.concatenate([pick[name] for name in ("pb1", "pb2", "nb1", "nb2")])
+    bottom_over = np.concatenate([pick[name] - pick["vdrv"]
+                                  for name in ("pb1", "pb2", "nb1", "nb2")])
+    return {
+        "vpp_plate_over_well_v": float(max((pick["pt1"] - pick["pw1"]).max(),
+                                           (pick["pt2"] - pick["pw2"]).max())),
+        "vpp_plate_min_v": float(min(pick["pt1"].min(), pick["pt2"].min())),
+        "vbb_plate_excursion_v": float(min((pick["nt1"] - pick["vbb"]).min(),
+                                           (pick["nt2"] - pick["vbb"]).min())),
+        "bottom_plate_low_v": float(bottom.min()),
+        "bottom_plate_high_v": float(bottom_over.max()),
+    }
+
+
+def vh_margin(data, start, stop):
+    """Lowest VH minus the higher of VDD and VPP inside the window."""
+    _span(data["time"], start, stop)
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    higher = np.maximum(data["vdd"][inside], data["vpp"][inside])
+    return float((data["vh"][inside] - higher).min())
+
+
 def _print(name, value):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name} is not a number")
@@ -333,6 +368,9 @@ def regulate(folder, start, stop, least, cvpp, cvbb):
     _print("idd_avg_ua", 1e6 * idd)
     _print("vpp_periods", vpp_periods)
     _print("vbb_periods", vbb_periods)
+    plates = read_wrdata(os.path.join(folder, "plates.dat"), PLATE_NODES)
+    for name, value in plate_excursions(plates, start, stop).items():
+        _print(name, value)
 
 
 def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
@@ -344,6 +382,19 @@ def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
     time, vpp, vbb = time[keep], data["vpp"][keep], data["vbb"][keep]
     _print("vpp_settle_us", 1e6 * settle_time(time, vpp, low_vpp, high_vpp, enable))
     _print("vbb_settle_us", 1e6 * settle_time(time, vbb, low_vbb, high_vbb, enable))
+
+    # EN falls at the end of the window, and the plates must stay in range
+    # after it too
+    plates = read_wrdata(os.path.join(folder, "plates.dat"),
+                         PLATE_NODES + ["vh", "vdd", "vpp"])
+    for name, value in plate_excursions(plates, enable, stop).items():
+        _print(name, value)
+    _print("vh_margin_v", vh_margin(plates, enable, stop))
+    park = plate_excursions(plates, stop, plates["time"][-1])
+    _print("vbb_plate_park_v", park["vbb_plate_excursion_v"])
+    _print("vpp_plate_park_v", park["vpp_plate_min_v"])
+    _print("bottom_plate_park_low_v", park["bottom_plate_low_v"])
+    _print("bottom_plate_park_high_v", park["bottom_plate_high_v"])
 
 
 def standby(folder, start, stop, before, after, period):

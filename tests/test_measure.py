@@ -235,6 +235,65 @@ def test_standby_balance_wrong_step_sign_fails():
 
 
 # -----------------------------------------------------------------------------
+# Plate excursions and boosted supply
+# -----------------------------------------------------------------------------
+
+def write_plates(folder, time, **columns):
+    """plates.dat with every plate at a legal level unless given."""
+    flat = np.ones_like(time)
+    levels = {"pt1": 3.0, "pt2": 1.8, "pw1": 3.1, "pw2": 3.1, "nt1": -0.9,
+              "nt2": -0.9, "pb1": 0.0, "pb2": 1.8, "nb1": 0.0, "nb2": 1.8,
+              "vbb": -1.0, "vdrv": 1.8, "vh": 3.0, "vdd": 1.8, "vpp": 3.0}
+    names = list(levels)
+    values = [columns.get(name, levels[name] * flat) for name in names]
+    write(folder / "plates.dat", ["time"] + names, [time] + values)
+    return measure.read_wrdata(folder / "plates.dat", names)
+
+
+def test_plate_excursions_inside_window(tmp_path):
+    time = np.linspace(0, 1e-6, 1001)
+    # dips inside the window, and deeper ones outside it that must not count
+    inside = (time > 0.4e-6) & (time < 0.5e-6)
+    outside = time < 0.1e-6
+    pb2 = 1.8 - 2.05 * inside - 3.0 * outside
+    nb1 = 0.0 + 0.2 * inside + 0.9 * outside
+    pt1 = 3.0 + 0.25 * inside + 1.0 * outside
+    nt2 = -0.9 - 0.3 * inside - 1.0 * outside
+    data = write_plates(tmp_path, time, pb2=pb2, nb1=nb1, pt1=pt1, nt2=nt2)
+    figures = measure.plate_excursions(data, 0.2e-6, 0.9e-6)
+    assert figures["bottom_plate_low_v"] == pytest.approx(-0.25)
+    assert figures["bottom_plate_high_v"] == pytest.approx(0.0)
+    assert figures["vpp_plate_over_well_v"] == pytest.approx(0.15)
+    assert figures["vbb_plate_excursion_v"] == pytest.approx(-0.2)
+    assert figures["vpp_plate_min_v"] == pytest.approx(1.8)
+
+
+def test_bottom_plate_above_supply(tmp_path):
+    time = np.linspace(0, 1e-6, 1001)
+    nb2 = 1.8 + 0.35 * ((time > 0.4e-6) & (time < 0.5e-6))
+    data = write_plates(tmp_path, time, nb2=nb2)
+    assert measure.plate_excursions(data, 0.2e-6, 0.9e-6)["bottom_plate_high_v"] \
+        == pytest.approx(0.35)
+
+
+def test_vh_margin_follows_the_higher_input(tmp_path):
+    time = np.linspace(0, 3e-6, 3001)
+    vpp = 1.0e6 * time
+    # VH sits 0.1 V under the higher input and dips 0.25 V once VPP has taken over
+    vh = np.maximum(1.8, vpp) - 0.1 - 0.15 * ((time > 2.5e-6) & (time < 2.6e-6))
+    data = write_plates(tmp_path, time, vpp=vpp, vh=vh)
+    assert measure.vh_margin(data, 0.1e-6, 2.9e-6) == pytest.approx(-0.25)
+    assert measure.vh_margin(data, 0.1e-6, 2.4e-6) == pytest.approx(-0.1)
+
+
+def test_plate_window_outside_run_fails(tmp_path):
+    time = np.linspace(0, 1e-6, 101)
+    data = write_plates(tmp_path, time)
+    with pytest.raises(measure.MeasureError):
+        measure.plate_excursions(data, 0.5e-6, 1.5e-6)
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -254,6 +313,7 @@ def test_regulate_prints_figures(tmp_path, capsys):
     write(tmp_path / "regulate.dat",
           ["time", "vpp", "vbb", "idd", "p_off1", "p_off2", "n_out1", "n_out2", "vdd"],
           [time, vpp, vbb, idd, p_off1, idle_p, n_out1, idle_n, vdd])
+    write_plates(tmp_path, time)
     assert measure.main(["--folder", str(tmp_path), "regulate", "--start", "0.1e-6",
                          "--stop", "1.3e-6"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -264,6 +324,25 @@ def test_regulate_prints_figures(tmp_path, capsys):
     assert float(lines["vpp_periods"]) == 5
     assert float(lines["vbb_periods"]) == 4
     assert float(lines["idd_avg_ua"]) == pytest.approx(300, rel=1e-3)
+    assert float(lines["bottom_plate_low_v"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(lines["vbb_plate_excursion_v"]) == pytest.approx(0.1, abs=1e-9)
+
+
+def test_startup_prints_figures(tmp_path, capsys):
+    time = np.linspace(0, 3e-6, 3001)
+    vpp = 3.0 * (1 - np.exp(-np.maximum(time - 50e-9, 0) / 0.2e-6))
+    vbb = -1.0 * (1 - np.exp(-np.maximum(time - 50e-9, 0) / 0.1e-6))
+    write(tmp_path / "startup.dat", ["time", "vpp", "vbb"], [time, vpp, vbb])
+    # a VBB top plate dips 0.4 V below VBB after EN falls at 2.5 us
+    nt1 = -0.9 - 0.3 * ((time > 2.7e-6) & (time < 2.8e-6))
+    write_plates(tmp_path, time, nt1=nt1, vh=np.maximum(1.8, vpp) - 0.05, vpp=vpp)
+    assert measure.main(["--folder", str(tmp_path), "startup", "--enable", "50e-9",
+                         "--stop", "2.5e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["vpp_settle_us"]) == pytest.approx(0.2 * np.log(3.0 / 0.15), rel=1e-2)
+    assert float(lines["vh_margin_v"]) == pytest.approx(-0.05, abs=1e-9)
+    assert float(lines["vbb_plate_excursion_v"]) == pytest.approx(0.1, abs=1e-9)
+    assert float(lines["vbb_plate_park_v"]) == pytest.approx(-0.2, abs=1e-9)
 
 
 def recycle_figures(folder, capsys, current, vpp, vbb):
