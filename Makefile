@@ -9,7 +9,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
-.PHONY: all sequencer test test-python test-rtl sim signoff check clean
+.PHONY: all sequencer test test-python test-rtl sim crossings signoff check clean
 
 all: sequencer
 
@@ -48,6 +48,13 @@ sim: sequencer
 	signoff sim $(CONFIG) regulate --corner tt --samples 0
 	$(PYTHON) scripts/plot_rails.py $(SIMDIR)/regulate.dat doc/regulate_tt.png \
 	    --title "regulate at tt, schematic (make sim)"
+
+# ----------------------------------------------------------------------------
+# Block benches at the crossed corners, outside CI
+# ----------------------------------------------------------------------------
+
+crossings: sequencer
+	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
 
 # ----------------------------------------------------------------------------
 # Sign-off
