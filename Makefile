@@ -9,7 +9,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
-.PHONY: all sequencer test test-python test-rtl sim signoff check clean
+.PHONY: all sequencer test test-python test-rtl sim layout signoff check clean
 
 all: sequencer
 
@@ -48,6 +48,21 @@ sim: sequencer
 	signoff sim $(CONFIG) regulate --corner tt --samples 0
 	$(PYTHON) scripts/plot_rails.py $(SIMDIR)/regulate.dat doc/regulate_tt.png \
 	    --title "regulate at tt, schematic (make sim)"
+
+# ----------------------------------------------------------------------------
+# Layout: the drawn switch array and its picture
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout: build/gds/switch_array.gds doc/switch_array.png
+
+build/gds/switch_array.gds: layout/switch_array.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/switch_array.py $@
+
+doc/switch_array.png: build/gds/switch_array.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/switch_array.gds $@
 
 # ----------------------------------------------------------------------------
 # Sign-off
