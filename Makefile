@@ -9,7 +9,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
-.PHONY: all sequencer test test-python test-rtl sim crossings signoff check clean
+.PHONY: all sequencer test test-python test-rtl sim layout crossings signoff check clean
 
 all: sequencer
 
@@ -57,10 +57,26 @@ crossings: sequencer
 	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
 
 # ----------------------------------------------------------------------------
+# Layout: the drawn switch array and its picture
+# ----------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+layout: build/gds/switch_array.gds doc/switch_array.png
+
+build/gds/switch_array.gds: layout/switch_array.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/switch_array.py $@
+
+doc/switch_array.png: build/gds/switch_array.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/switch_array.gds $@
+
+# ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: sequencer
+signoff: sequencer build/gds/switch_array.gds
+	signoff run signoff/switch_array.toml
 	signoff run $(CONFIG)
 
 check: test signoff
