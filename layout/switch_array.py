@@ -26,6 +26,9 @@ OUTPUT_P_WIDTH    = 20.0
 OUTPUT_P_LENGTH   = 0.5
 WELL_P_WIDTH      = 2.0
 WELL_P_LENGTH     = 0.5
+FOLLOW_P_FINGERS  = 1
+FOLLOW_P_WIDTH    = 8.0
+FOLLOW_P_LENGTH   = 0.5
 GROUND_FINGERS    = 2
 GROUND_WIDTH      = 30.0
 GROUND_LENGTH     = 0.5
@@ -291,10 +294,10 @@ def tie(cut, x1, y1, x2, y2):
 # ----------------------------------------------------------------------------
 # VPP switches
 # ----------------------------------------------------------------------------
-# The native charge switch sits in its own substrate ring. The output PMOS
-# and the two well-select PMOS share one n-well, tapped to PW, inside a
-# second substrate ring. Supplies leave on the left, VPP on the right, and
-# the top plate rises on metal 4.
+# The native charge switch sits in its own substrate ring. The output PMOS,
+# the two well-select PMOS and the well follower share one n-well, tapped to
+# PW, inside a second substrate ring. Supplies leave on the left, VPP on the
+# right, and the top plate rises on metal 4.
 
 
 def vpp_switch(x, y, well, charge_gate, output_gate):
@@ -307,8 +310,9 @@ def vpp_switch(x, y, well, charge_gate, output_gate):
     well_left = charge_ring[2] + 1.0
     output = Device("phv", well_left + TAP + WELL_GAP + WELL_OVER + TAP + CLEAR, base, OUTPUT_P_WIDTH, OUTPUT_P_LENGTH, OUTPUT_P_FINGERS, gate="bottom")
     select = Device("phv", output.x0, output.y1 + 1.5, WELL_P_WIDTH, WELL_P_LENGTH, 2, gate=["top", "bottom"], sd=1.0)
+    follower = Device("phv", output.x1 + 1.5, base, FOLLOW_P_WIDTH, FOLLOW_P_LENGTH, FOLLOW_P_FINGERS, gate="bottom")
     reach = CLEAR + TAP
-    tap_ring = (output.x0 - reach, base - BAR_SPAN - reach, max(output.x1, select.x1) + reach, select.y1 + BAR_SPAN + reach)
+    tap_ring = (output.x0 - reach, base - BAR_SPAN - reach, max(output.x1, select.x1, follower.x1) + reach, select.y1 + BAR_SPAN + reach)
     ring("nsdm", *tap_ring)
     well_box = (tap_ring[0] - WELL_OVER, tap_ring[1] - WELL_OVER, tap_ring[2] + WELL_OVER, tap_ring[3] + WELL_OVER)
     rect("nwell", *well_box)
@@ -343,6 +347,13 @@ def vpp_switch(x, y, well, charge_gate, output_gate):
     gx, gy = gate_via(output)
     hline("m2", 0.0, gx + 0.3, gy)
     label("m2", output_gate, 0.3, gy)
+
+    # well follower: top plate joins the output strap, well to the ring beside it
+    stripes = range(len(follower.stripes))
+    follower.halves(stripes[0::2], stripes[1::2], lower_span=(output.x1 - 1.0, None), upper_span=(None, tap_ring[2]))
+    middle = (follower.y0 + follower.y1) / 2
+    tie("via1", tap_ring[2] - TAP, middle + 0.2, tap_ring[2], follower.y1 - 0.05)
+    hline("m1", output.pads[0][2] - 0.1, follower.pads[0][0] + 0.1, (output.pads[0][1] + output.pads[0][3]) / 2)
 
     # well select: top plate, well and VPP stripes
     xs = select.stripes
