@@ -32,8 +32,8 @@ xn6  pgs    IN     VSS    VSS   sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=
 * close to its off rail.
 xp8  ngb    ng     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.5   l=0.5   ad=0.145  as=0.145  pd=1.58   ps=1.58
 xn7  ngb    ng     VBB    VBB   sky130_fd_pr__nfet_g5v0d10v5 w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xp9  pgb    pg     VDD    VDD   sky130_fd_pr__pfet_01v8      w=0.84  l=0.18  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xn8  pgb    pg     VSS    VSS   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xp9  pgb    pg     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=0.84  l=0.5   ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ 5 V devices, since ngb kicks pg above VDD when it rises
+xn8  pgb    pg     VSS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * output stage
 xp10 OUT    pg     VDD    VDD   sky130_fd_pr__pfet_g5v0d10v5 w=10    l=0.5   ad=2.9    as=2.9    pd=20.58  ps=20.58
