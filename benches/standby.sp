@@ -18,7 +18,7 @@ Rregoff regoff_src reg_off  100
 * Both pumps run their first phase after reset. The presets put the rails
 * just beyond target after it, and apart, so that the run holds one more
 * transfer of each rail with idle stretches between them.
-.ic v(vpp)=2.975 v(vbb)=-0.955 v(xdut.vh)=2.975
+.ic v(vpp)=2.980 v(vbb)=-0.955 v(xdut.vh)=2.980
 
 .control
 set num_threads=1

@@ -2,7 +2,7 @@
 * switch_array.spice            flying capacitors, top-plate and recycling switches
 * ============================================================================
 * Capacitor ports are top plate first. The bottom plate (metal 3) is the driven
-* plate, so its parasitic to substrate is carried by the top netlist.
+* plate, and its parasitic to substrate comes from the extracted layout.
 
 .subckt switch_array PB1 PB2 NB1 NB2 PT1 PT2 NT1 NT2 PW1 PW2
 + PCG1 PCG2 POG1 POG2 NGG1 NGG2 NOG1 NOG2 PREC PRECB NREC NRECB

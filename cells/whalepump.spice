@@ -1,9 +1,8 @@
 * ============================================================================
 * whalepump.spice               dual-rail transfer-gate supply, top level
 * ============================================================================
-* Wire and plate loads below are estimated from the planned geometry: metal 3
-* at 12.4 aF/um2 and 41 aF/um edge for the bottom plates, junction and well
-* areas for the switched wells. The drawn core will replace them.
+* The switch array is drawn, and its extraction carries the plate, well and
+* strap loads. The wire loads below lie outside it and are estimated.
 
 .subckt whalepump VDD VDRV VSS VPP VBB VREF CLK EN STBY REC_EN REG_OFF
 
@@ -59,28 +58,9 @@ Xcmp_p cmp_clk fb_p VREF vpp_high VDD VSS comparator_n
 Xcmp_n cmp_clk VSS fb_n vbb_low VDD VSS comparator_p
 
 * ----------------------------------------------------------------------------
-* Estimated plate and wire loads
+* Wire loads outside the switch array
 * ----------------------------------------------------------------------------
-* bottom plates: 24 or 16 units of 25.15 um square plus 100 um of feed
-Cpb1   pb1   VSS  0.31p
-Cpb2   pb2   VSS  0.31p
-Cnb1   nb1   VSS  0.21p
-Cnb2   nb2   VSS  0.21p
-
-* top-plate straps to the switches
-Cpt1   pt1  VSS  30f
-Cpt2   pt2  VSS  30f
-Cnt1   nt1  VSS  30f
-Cnt2   nt2  VSS  30f
-
-* switched n-wells of the VPP output switches, about 300 um2 each
-Cpw1   pw1  VSS  50f
-Cpw2   pw2  VSS  50f
-
-* p-well of the VBB switches to its deep n-well (tied to VDD), about 2000 um2
-Cdnw   VBB   VDD  0.2p
-
-* switch gate lines, about 150 um of metal 2
+* switch gate lines from the shifters to the core, about 150 um of metal 2
 Cg_pcg1 pcg1 VSS 20f
 Cg_pcg2 pcg2 VSS 20f
 Cg_pog1 pog1 VSS 20f
