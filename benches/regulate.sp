@@ -26,7 +26,7 @@ save vpp vbb vdd vdrv i(vvdd) i(vvdrv)
 save xdut.pt1 xdut.pt2 xdut.pw1 xdut.pw2 xdut.nt1 xdut.nt2 xdut.pb1 xdut.pb2 xdut.nb1 xdut.nb2
 save xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out2
 option klu bypass=1
-tran 2n 1.4u
+tran 3n 1.4u
 
 * waveforms for the window figures
 let idd = -(i(vvdd) + i(vvdrv))

@@ -23,7 +23,7 @@ set num_threads=1
 save vpp vbb vdd vdrv xdut.vh
 save xdut.pt1 xdut.pt2 xdut.pw1 xdut.pw2 xdut.nt1 xdut.nt2 xdut.pb1 xdut.pb2 xdut.nb1 xdut.nb2
 option klu bypass=1
-tran 2n 2.4u
+tran 3n 2.4u
 
 set wr_singlescale
 set wr_vecnames
