@@ -47,7 +47,7 @@ test-rtl:
 sim: sequencer
 	signoff sim $(CONFIG) regulate --corner tt --samples 0
 	$(PYTHON) scripts/plot_rails.py $(SIMDIR)/regulate.dat doc/regulate_tt.png \
-	    --title "regulate at tt, schematic (make sim)"
+	    --title "regulate at tt, extracted switch array (make sim)"
 
 # ----------------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI

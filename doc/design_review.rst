@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding on the plan, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it. Figures are from ``.ci/run`` in a clean clone on 2026-12-22, on the schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, and R rows from the review of the first whole circuit. Figures are from ``.ci/run`` in a clean clone on 2026-12-22 (SIGNOFF OPEN for the generator, SIGNOFF PASS for the switch array), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -15,52 +15,67 @@ The table keeps each finding on the plan, its fix, and the run that covers it. D
      - g5v0d10v5 charge switch has no overdrive at ss_cold start-up
      - high
      - native nfet_05v0_nvt charge switches
-     - boost_supply_sweep at ss_cold with LOCK low: hand-over at 3.10 V (1.7 V) and 3.20 V (1.9 V); startup at ss_cold: VPP stalls near 1.08 V, because VH falls in the selector's dead zone (open)
+     - startup at ss_cold: VPP settles in 0.609 us (row vpp_settle)
    * - DR-2
      - switch-gate charge pushes the recycling ratio near 0.8
      - high
-     - switches sized for settling; no gate sharing
-     - recycle at tt: ratio 0.920, switch-gate charge 11.4 pC a cycle (7.69 pC from VH, 3.72 pC from VBB) (open)
+     - switches sized for settling; no gate sharing; break-before-make shifters sized for the real switch loads
+     - recycle at tt: ratio 0.849, switch-gate charge 5.51 pC a cycle (3.30 pC from VH, 2.21 pC from VBB) (open, see DR-12)
    * - DR-3
      - recycling switch closes while drivers drive
      - high
-     - drivers three-state from the start of an armed dead slot; recycling at mid-slot
-     - plate_driver_gap, rows recycle_break_gap and recycle_make_gap: break gap 12.1, 12.0 and 12.2 ns, make gap 1.26, 1.54 and 1.03 ns
+     - drivers float only while recycling; the recycling gate driver turns on 1.0 to 1.5 ns after the drivers release
+     - plate_driver_gap, rows recycle_break_gap and recycle_make_gap: break gap 1.24, 1.53 and 1.01 ns, make gap 1.27, 1.55 and 1.07 ns
    * - DR-4
      - comparator_p loses its decision at reset
      - high
      - NOR latch, decision registered at mid dead slot
-     - comparator_p_block, row cmp_p_hold: hold_ok = 1 at every corner; regulate at ff_hot: mean VBB -1.021 V
+     - comparator_p_block, row cmp_p_hold: hold_ok = 1 at every corner and at the four crossed corners; regulate at ff_hot: mean VBB -1.025 V
    * - DR-5
      - top plates overshoot their rails
      - medium
-     - slew-limited plates, switches close at the plate edge, switched VPP n-wells
-     - regulate: lowest VBB top plate -0.181, -0.162 and -0.217 V below VBB; VPP top plate 0.083, 0.045 and 0.163 V over its well (met). startup: VPP plate 0.565 V (tt) and 0.666 V (ff_hot) over its well (open)
+     - slew-limited plates, switches close at the plate edge, switched VPP n-wells with a follower on each top plate
+     - regulate: lowest VBB top plate -0.129, -0.096 and -0.147 V from VBB; VPP top plate 0.069, 0.041 and 0.111 V over its well. startup: VPP top plate 0.233, 0.224 and 0.267 V over its well
    * - DR-6
      - top plates pushed below ground or VBB at start-up
      - medium
-     - recycling armed per pump after its rail first reaches target
-     - startup: lowest VPP top plate -0.288 V (tt) and -0.232 V (ff_hot); lowest VBB top plate -0.319 V (tt) and -0.369 V (ff_hot) below VBB; no value at ss_cold (open)
+     - recycling armed per pump after its rail first reaches target; VPP precharged to VDD; VBB drivers sized to their capacitors
+     - startup: lowest VPP top plate 0.719, 0.460 and 0.768 V; lowest VBB top plate -0.253, -0.295 and -0.268 V from VBB
    * - DR-7
      - disable pulls a VBB plate below VBB
      - medium
      - park state with VBB bottoms high
-     - startup after EN falls: -0.064 V (tt) and -0.039 V (ff_hot); no value at ss_cold, where start-up stalls (open)
+     - startup after EN falls: lowest VBB top plate -0.055, +0.181 and -0.048 V from VBB
    * - DR-8
      - CI budget
      - medium
-     - KLU with bypass, regulate over 1.4 us with preset rails, start-up over 2.9 us, standby by charge balance
-     - whole ``.ci/run``: 67.9 CPU-minutes (user plus system), 9.9 minutes on 8 cores; regulate 111 to 151 s a run, startup 223 to 234 s, from the run folders of the whole ``signoff run`` in the work tree
+     - KLU with bypass, regulate over 1.4 us with preset rails, start-up over 2.4 us, standby by charge balance, 3 ns step limit in regulate and startup
+     - whole ``.ci/run``: 51.5 CPU-minutes (user plus system), 7.9 minutes on 8 cores; regulate 89 to 123 s a run, startup 152 to 203 s (157 s at tt), from the run folders
    * - DR-9
      - standby figure depends on its window
      - medium
-     - charge balance over one clear transfer of each rail, which a window of five transfers could not give within the CPU budget
-     - standby at tt: 36.8 uA, with 13.3 uA idle and both rails transferring at 452 and 447 kHz
+     - charge balance over one clear transfer of each rail
+     - standby at tt: 31.2 uA, with 9.1 uA idle and the rails transferring at 427 and 413 kHz
    * - DR-10
      - divider mismatch at minimum width
      - low
      - res_xhigh_po at 1.41 um
-     - regulate with 6 mismatch samples at every corner: VPP 2.951 to 3.097 V, VBB -1.073 to -0.961 V over 21 runs
+     - regulate with 6 mismatch samples at every corner: VPP 2.907 to 3.155 V, VBB -1.078 to -0.948 V over 21 runs
+   * - DR-11
+     - a charge switch driven from the opposite top plate stays on into the dead slot and pins its plate to VDD while recycling lifts the bottom plate
+     - high
+     - not used; every charge switch is driven by a level shifter
+     - recycle at tt, with the charge budget per cycle in the design notes
+   * - DR-12
+     - the remaining remedies leave the recycling ratio above 0.75
+     - high
+     - budget per cycle and three recorded attempts in the design notes
+     - recycle at tt: 0.849 (attempt 1, kept), 0.840 (two-step VH drive, outside the 1.8 V rating), 0.878 (switches 30% narrower, no gain); the switch gates alone bound the ratio at 0.80 (open)
+   * - DR-13
+     - VH collapses between the selector's two conducting regions and VPP stalls
+     - high
+     - a comparator of VPP against VDD, with its gate one matched threshold below VDD, switches the selector at VPP = VDD
+     - row vh_margin_startup: VH at most 0.085, 0.088 and 0.088 V under the higher of VDD and VPP through start-up; boost_supply_sweep at ss_cold: hand-over at 1.715 V (1.7 V) and 1.914 V (1.9 V)
    * - SR-1
      - sharing charge between antiphase gates leaves both output switches of a pump half on while recycling moves the top plates
      - high
@@ -69,10 +84,40 @@ The table keeps each finding on the plan, its fix, and the run that covers it. D
    * - SR-2
      - VH selector off in regulation with slow devices at -40 C and 1.9 V, so a well diode carries the shifters' current
      - medium
-     - LOCK pulls the VPP-side selector gate to VSS once VPP first reaches target
-     - row vh_gap_regulate, boost_supply_sweep at 1.7 and 1.9 V at every corner: VPP minus VH 0.015 to 0.017 V at 2.92 V with LOCK high; with LOCK low it is 1.03 V at ss_cold and 1.9 V
+     - LOCK removes the comparator's bias once VPP first reaches target, and its sense node then holds the VPP side on
+     - row vh_gap_regulate, boost_supply_sweep at 1.7 and 1.9 V at every corner: VPP minus VH 0.005 to 0.006 V at 2.92 V with LOCK high
    * - SR-3
      - the 0.3 V top-plate limit had no failing row
      - medium
      - project rows on the VBB and VPP top plates in regulate and startup at every corner
-     - rows vbb_plate_*, vpp_plate_* and vpp_well_*: met in regulate, open in startup (figures under DR-5 to DR-7)
+     - rows vbb_plate_*, vpp_plate_* and vpp_well_*: met at every corner (figures under DR-5 to DR-7)
+   * - R-1
+     - start-up stalls at ss_cold: VH falls to 0.70 V and VPP sags to 1.03 V
+     - high
+     - threshold-matched selector (DR-13)
+     - startup at ss_cold: VPP settles in 0.609 us and VBB in 0.454 us; row vh_margin_startup at every corner; without the fix the same run stalls (design notes, section 1)
+   * - R-2
+     - floating bottom plates kicked beyond their rails in the dead slot
+     - medium
+     - drivers hold through the first half of the dead slot and float only while recycling; VPP precharge; well followers
+     - rows bottom_plate_*: regulate -0.028 to +0.039 V, startup -0.134 to +0.241 V, park -0.019 to +0.162 V beyond VSS and VDRV; the first cut gave -0.25 and +2.0 V in regulate and -0.61 V in startup
+   * - R-3
+     - recycling ratio 0.93 against 0.75
+     - high
+     - charge budget and three attempts (DR-12)
+     - recycle at tt: 0.849 (open)
+   * - R-4
+     - CPU time of the whole check
+     - high
+     - KLU, shorter runs, 3 ns step limit in regulate and startup
+     - whole ``.ci/run`` 51.5 CPU-minutes; regulate at tt 99 s and startup at tt 157 s of wall time for one single-threaded run
+   * - R-5
+     - standby bench gives no figure
+     - medium
+     - charge balance over one clear transfer of each rail
+     - standby at tt: 31.2 uA
+   * - R-6
+     - corner rows never ran
+     - high
+     - the sequencer's ``[[cell]]`` has both ``netlist`` and ``schematic``
+     - every row at tt, ss_cold and ff_hot in ``.ci/run``: 31 of 38 rows met, the 7 others are pending

@@ -8,37 +8,43 @@ whalepump is a transistor-level SKY130 IP that generates both transfer-gate rail
  CLK EN STBY REC_EN REG_OFF
         |
    [sequencer, hd cells] --UP/DN--> [plate_driver x4] --> bottom plates --+
+        |  \--rec--> [recycle_driver x2] --------------------------------+
         |  \--gate enables--> [level_shift_hi x4 (0..VH)] ----------------+--> [switch_array] --> VPP, VBB
         |  \--gate enables--> [level_shift_lo x4 (VBB..VDD)] -------------+
         |<-- vpp_high -- [comparator_n] <- [divider_vpp] <- VPP
         |<-- vbb_low  -- [comparator_p] <- [divider_vbb] <- VREF, VBB
-   [boost_supply]: VH = max(VDD, VPP)
+   [boost_supply]: VH = max(VDD, VPP), VPP precharge to VDD at enable
 ```
+
+The switch array (four MIM capacitors, the top-plate switches and the recycling switches) is drawn by `layout/switch_array.py`. It measures 290 x 305 um (88,395 um2), and `doc/switch_array.png` shows it.
 
 ## 2 Results
 
-The table below gives the worst figure of each row over tt, ss_cold and ff_hot, from `.ci/run` in a clean clone on 2026-12-22, which ended SIGNOFF OPEN. Every figure comes from the schematic, since no extracted layout exists yet, and every analog block and the sequencer run as transistors. The window rows include six mismatch samples at each corner.
+The table below gives the worst figure of each row over tt, ss_cold and ff_hot, from `.ci/run` in a clean clone on 2026-12-22. That run ended SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator. In the generator runs the switch array is the netlist extracted from its layout (capacitance only), and every other block and the sequencer run as transistors from their schematics. The window rows include six mismatch samples at each corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| lowest VPP after settling | 2.85 to 3.20 V | 2.951 V | tt sample 6 | met |
-| highest VPP after settling | 2.85 to 3.20 V | 3.097 V | ss_cold sample 6 | met |
-| most negative VBB after settling | -1.15 to -0.85 V | -1.073 V | ff_hot sample 3 | met |
-| least negative VBB after settling | -1.15 to -0.85 V | -0.961 V | tt sample 5 | met |
-| mean VPP, mean VBB at tt | 2.85 to 3.20 V, -1.15 to -0.85 V | 3.013 V, -1.029 V | tt | met |
-| VPP settling from enable | 5 us | 1.65 us (tt), 1.25 us (ff_hot) | ss_cold stalls near 1.08 V | open |
-| VBB settling from enable | 5 us | 0.45 us (tt), 0.46 us (ff_hot) | ss_cold run void | open |
-| supply current, fast mode | 500 uA | 242.4 uA | tt | met |
-| supply current, standby, 5 uA loads | 60 uA | 36.8 uA | tt | met |
-| recycling charge ratio | 0.75 | 0.920 | tt | open |
-| VPP ripple (stretch) | 120 mV | 98.7 mV | ss_cold | met |
-| lowest VBB top plate minus VBB, regulation | -0.3 V | -0.217 V | ff_hot | met |
-| VPP top plate over its well, start-up | 0.3 V | 0.666 V | ff_hot | open |
-| break-before-make gaps of the plate driver | 0.5 ns | 1.03 ns (make) | ff_hot | met |
+| lowest VPP after settling | 2.85 to 3.20 V | 2.907 V | ss_cold sample 2 | met |
+| highest VPP after settling | 2.85 to 3.20 V | 3.155 V | ss_cold sample 4 | met |
+| most negative VBB after settling | -1.15 to -0.85 V | -1.078 V | ff_hot sample 4 | met |
+| least negative VBB after settling | -1.15 to -0.85 V | -0.948 V | tt sample 4 | met |
+| mean VPP, mean VBB at tt | 2.85 to 3.20 V, -1.15 to -0.85 V | 3.041 V, -1.022 V | tt | met |
+| VPP settling from enable | 5 us | 0.609 us | ss_cold | met |
+| VBB settling from enable | 5 us | 0.454 us | ss_cold | met |
+| supply current, fast mode | 500 uA | 216.7 uA | tt | met |
+| supply current, standby, 5 uA loads | 60 uA | 31.2 uA | tt | met |
+| recycling charge ratio | 0.75 | 0.849 | tt | open |
+| VPP ripple (stretch) | 120 mV | 154.5 mV | tt | missed |
+| VBB top plate from VBB, start-up | -0.3 V | -0.295 V | ss_cold | met |
+| VPP top plate over its well, start-up | 0.3 V | 0.267 V | ff_hot | met |
+| bottom plates beyond VSS and VDRV, start-up | -0.3 V, 0.3 V | -0.134 V, 0.241 V | ss_cold, tt | met |
+| VH under the higher of VDD and VPP, start-up | -0.2 V | -0.088 V | ss_cold | met |
+| break-before-make gaps of the plate driver | 0.5 ns | 1.01 ns (break) | ff_hot | met |
+| current the drawn VPP pump delivers into 3.0 V | 100 uA | 191.6 uA | ss_cold | met |
 
-That `.ci/run` took 67.9 CPU-minutes (user plus system), 9.9 minutes on 8 cores.
+The switch array had zero DRC errors in the KLayout and Magic decks and matched its schematic in LVS. That `.ci/run` took 51.5 CPU-minutes (user plus system) and 7.9 minutes on 8 cores.
 
-The model, the sequencer's own sign-off benches, the drawn core and the planted faults are not built yet. Every open row and part stands in `signoff/pending` with its figure, the design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it (schematic, the same run as the row figures).
+The VPP ripple row is a stretch goal. It reached 154.5 mV at tt, where transfers in three cycles running and one more 150 ns later carried VPP from 2.975 V to 3.149 V, and 107 and 89 mV at ss_cold and ff_hot. The recycling row stays open. Its charge budget and three recorded attempts are in `doc/design_notes.md`, and they show that the switch gates alone keep the ratio near 0.80. The model, the sequencer's own sign-off benches and the planted faults are not built yet. Every open row and part is listed in `signoff/pending`. The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
 
 ## 3 Use
 
@@ -46,6 +52,8 @@ The model, the sequencer's own sign-off benches, the drawn core and the planted 
 |---|---|
 | `make` | synthesise the sequencer onto sky130_fd_sc_hd and write its SPICE netlist |
 | `make sim` | regulate bench at tt, plot of VPP and VBB in `doc/regulate_tt.png` |
-| `make check` | the test command: unit tests, the Icarus sequencer bench, and `signoff run` |
+| `make layout` | draw the switch array into `build/gds/switch_array.gds` and its picture `doc/switch_array.png` |
+| `make crossings` | block benches at four crossed corners, outside CI (`doc/design_notes.md`, section 5) |
+| `make check` | the test command: unit tests, the Icarus sequencer bench, and `signoff run` on the switch array and on the generator |
 
-The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, the sky130A kit under `PDK_ROOT`, and Python with numpy, matplotlib and pytest.
+The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, the sky130A kit under `PDK_ROOT`, Python with numpy, matplotlib and pytest, and a Python with the klayout module in `PYTHON_EXE`.

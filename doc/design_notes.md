@@ -2,7 +2,7 @@
 
 ## 1 Failures met and their fixes
 
-Each failure met while designing the first cut is listed below with its cause and fix. Figures are from the schematic.
+Each failure met while designing is listed below with its cause and fix. Figures are from single-bench runs, on the schematic until the switch array was drawn and on its extraction after.
 
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
@@ -11,7 +11,7 @@ Each failure met while designing the first cut is listed below with its cause an
 | plate_driver | rising edge 20.3 ns at ss_cold, 0.21 V/ns at ff_hot | PMOS current spreads 1.9 times across corners | open |
 | level_shift_lo | latch lost at VBB = -1.9 V, ss_cold | input PMOS too weak against the latch NMOS | input PMOS 20 um, latch NMOS 0.5 um |
 | level_shift_hi | 6.4 ns at VH = VDD | weak output PMOS | output PMOS 70 um |
-| boost_supply | hand-over at 3.10 V at ss_cold with LOCK low | dead zone between the two selector PMOS | open; with LOCK high the gap is 0.015 V |
+| boost_supply | hand-over at 3.10 V at ss_cold with LOCK low | dead zone between the two selector PMOS | a common-gate comparator of VPP against VDD, its gate one matched threshold below VDD, switches the two sides; hand-over at VPP = VDD + 15 to 18 mV at every corner and crossing |
 | comparators | random decisions near the trip point | reltol of 1e-3 is about 1 mV at 1.2 V | comparator decks use reltol 1e-4 |
 | comparator_n | 30 mV offset | VREF kickback through its 1 kohm source | 5 pF MIM on INN inside the cell |
 | comparators | offset sigma near 8 to 9 mV | reset overlap and low input-pair gain | delayed weak tail, sigma 3.9 and 4.3 mV |
@@ -19,28 +19,83 @@ Each failure met while designing the first cut is listed below with its cause an
 | top level | with `abstol=1e-10 chgtol=1e-13` added to KLU, VPP climbed to 3.25 V in regulate at tt while VBB still regulated | the looser tolerances upset the VPP loop; the cause was not traced further | top-level decks keep the default tolerances and add only `klu` and `bypass=1`, whose figures agree with the default solver (VPP 3.013 V and 242.4 uA against 3.014 V and 242.4 uA) |
 | standby bench | no figure: a 14 us run held only 5 VPP transfers where 6 were needed, and cost about 20 CPU-minutes | with 5 uA loads each rail transfers only every 2.2 us | charge balance over one clear transfer of each rail in a 2.2 us run (section 3) |
 | recycle bench | ratio 0.981 from 5-cycle windows against 0.931 from 10-cycle windows | the rails drift from their preset for about 1.5 us after start, and the windows counted the charge stored on them | rails preset to the free-running levels with recycling (3.457 V, -1.685 V) and the charge left on each rail taken out of its window; 13.83 pC a cycle with recycling, equal to the last cycles of a 2.5 us run with recycling on throughout |
-| startup at ss_cold | VPP peaks at 1.51 V at 0.5 us, then sags to 1.09 V by 2.4 us and never enters its window | the same run with VH saved shows VH falling from 1.61 V to 0.70 V as VPP passes about 1.2 V: the VDD-side selector PMOS (gate at VPP) is off once VPP is within a threshold of VDD, and the VPP-side one waits for VPP a threshold above VDD, so the shifters drain the reservoir | open |
+| startup at ss_cold | VPP peaks at 1.51 V at 0.5 us, then sags to 1.09 V by 2.4 us and never enters its window | the same run with VH saved shows VH falling from 1.61 V to 0.70 V as VPP passes about 1.2 V: the VDD-side selector PMOS (gate at VPP) is off once VPP is within a threshold of VDD, and the VPP-side one waits for VPP a threshold above VDD, so the shifters drain the reservoir | selector with a threshold-matched comparator (row above); VPP settles in 0.61 us at ss_cold and VH stays within 0.09 V of the higher input |
+| regulate at tt | floating bottom plates kicked to -0.25 V (pb1) and +2.0 V (pb2) in the dead slot after a transfer | the drivers three-stated on the slot edge that opened the top-plate switches, so the switch gates' charge moved the floating plates | drivers hold their plates through the first half of the dead slot and float only while the recycling switch is closed; a recycling gate driver with a 1.0 to 1.5 ns turn-on delay keeps the break gap; bottom plates within -0.03 and +0.04 V of their rails at tt |
+| startup at tt | bottom plate pb1 at -0.61 V at the first transfer | the top plate, precharged to VDD, dumps into VPP at 0 V through its output switch while the driver's break-before-make leaves the bottom plate floating for about 1.3 ns | VPP is precharged to VDD through 160 um of PMOS on the selector's VDD-side gate before the first transfer; -0.10 V |
+| startup at tt | a 1.5 ns delay on the output-switch turn-on, tried against the row above, raised the VPP top plate to 0.87 V over its well | with the switch still open, the driven bottom plate lifts the free capacitor pair 1.6 V in 0.4 ns | delay removed |
+| startup at tt | VPP top plate 0.41 V over its switched well | during a start-up transfer the top plate sits 0.55 V above VPP (driver current times switch resistance), less than one threshold, so neither well-select PMOS conducts | an 8 um PMOS from each top plate to its well, gated with the output switch; 0.23 V |
+| startup at tt | VBB top plate 0.32 V below VBB | with VBB near 0 V the output switch has only 1.8 V of gate drive, and the excursion is the driver current times that resistance | VBB drivers take two thirds of the VPP drivers' final widths, in proportion to their capacitors; -0.25 V at tt, -0.30 V at ss_cold |
+| startup at tt | run void: ngspice error "out of range for ^" in a res_xhigh_po of divider_vpp | the operating point search with VPP forced to 0 V and VH free drove the resistor model out of range | `.ic` on VH (VDD) and the divider tap (0 V) |
+| regulate at tt | 183 CPU-seconds at a 2 ns step limit on the extracted core | the extraction and the new shifters add devices and nodes | 3 ns step limit, 114 CPU-seconds; the same run at 5 ns gave VPP and VBB means within 15 mV and 5 mV |
+| standby at tt | no figure: its only VBB transfer window ended 0.1 ns after the VPP one began | the rail presets put the second transfers of both rails too close | VPP preset 2.980 V |
+| level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
 
 ## 2 Top-level benches
 
-Every top-level deck runs the transient with `option klu bypass=1` and a 2 ns step limit. Bypass skips the evaluation of devices whose terminal voltages have not moved, which cuts the run time by about a quarter. A 0.5 us regulate run gave VPP and VBB equal to 0.1 mV with and without it, and the supply current within 0.4%. The sequencer's 1,510 kit transistors still take most of the device evaluations.
+Every top-level deck runs the transient with `option klu bypass=1`, with a 3 ns step limit in regulate and startup and 2 ns in standby and recycle. The switch array is simulated as extracted from its layout (capacitance only), and the top netlist keeps only the estimated wire loads outside it. Bypass skips the evaluation of devices whose terminal voltages have not moved, which cuts the run time by about a quarter. A 0.5 us regulate run gave VPP and VBB equal to 0.1 mV with and without it, and the supply current within 0.4%.
+
+Start-up releases EN at 50 ns and drops it again at 2.1 us, about 1.5 us after the slowest rail has settled, and the park figures are read over the 0.3 us that follow.
 
 The rails of the regulate bench are preset 20 mV beyond target. Both pumps run their first phase after reset, and the figures are taken between the first and last transfer of each rail after 0.3 us. The supply current is read over whole VPP periods, with the charge left on each rail taken out, counted twice for VPP (doubler) and once for VBB.
 
 ## 3 Standby current by charge balance
 
-With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 36.8 uA at tt on the schematic: 13.3 uA idle, and transfers of 33.7 pC (VPP) and 18.2 pC (VBB) at 452 kHz and 447 kHz.
+With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 31.2 uA at tt, with the switch array extracted and the other blocks on their schematics: 9.1 uA idle, and transfers of 33.9 pC (VPP) and 18.5 pC (VBB) at 427 kHz and 413 kHz.
 
-## 4 CPU time
+## 4 Charge budget of recycling
 
-The CPU time of each run is listed below, read from the run folders of the whole `signoff run` of 2026-12-22 on the schematic, 8 cores, in seconds of wall time for each single-threaded ngspice run.
+The recycling row compares the charge that VDRV pays per 100 ns cycle with recycling on and off, with the pumps running every phase and no load. The budget below is for tt on the extracted core, from the recycle run in the work tree on 2026-12-22 (build/r5), with the driver figures from the plate_driver_gap bench at tt. The pumps refill from VDRV, one for one, whatever the switch gates draw from VH and VBB.
+
+| Item | Without recycling (pC) | With recycling (pC) | Source |
+|---|---|---|---|
+| switch-gate charge from VH, refilled by the doubler | 3.30 | 3.30 | companion shifters in the recycle deck |
+| switch-gate charge from VBB, refilled by the inverting pump | 2.21 | 2.21 | companion shifters in the recycle deck |
+| four plate-driver chains | 0.68 | 0.68 | 4 x 0.171 pC, plate_driver_gap |
+| two recycling gate drivers | 0 | 0.16 | 2 x 0.078 pC, plate_driver_gap |
+| dividers, about 1.1 uA each | 0.23 | 0.23 | divider_block |
+| plate nodes (remainder) | 4.46 | 2.66 | total less the items above |
+| total | 10.88 | 9.24 | recycle, ratio 0.849 |
+
+Recycling saves 1.80 pC of the 4.46 pC of plate charge, 40% where an ideal short would save half. With no switch-gate charge at all the ratio would be 3.73 / 5.37 = 0.69, so the row needs the gate charge under 1.19 pC a cycle. The switch gates and their 20 fF of wire alone take 0.44, 0.37, 0.27 and 0.28 pC a cycle for each charge, VPP output, ground and VBB output gate (level_shift_charge at tt), 2.72 pC for all eight. A perfect shifter thus still leaves the ratio at 6.45 / 8.09 = 0.80, and a two-step drive that recovers half of every gate's charge at 0.76. The row therefore stays open with its best figure.
+
+The attempts are listed below, each from a recycle run at tt.
+
+| Attempt | Change | Core | Gate charge VH / VBB (pC) | With / without (pC) | Ratio |
+|---|---|---|---|---|---|
+| first cut | 70 um shifter output stages with crowbar current | schematic, estimated plate loads | 6.96 / 3.80 | 13.80 / 15.03 | 0.918 |
+| 1 (kept) | break-before-make shifter output stages sized for the real switch loads | extracted | 3.30 / 2.21 | 9.24 / 10.88 | 0.849 |
+| 2 | attempt 1 plus a two-step rising edge on the VH shifters (first to VDD, then to VH) | extracted | 2.83 / 2.13 | 8.66 / 10.32 | 0.840 |
+| 3 | attempt 1 with every top-plate switch 30% narrower | schematic, estimated plate loads | 2.52 / 1.75 | 7.56 / 8.60 | 0.878 |
+
+Attempt 2 is not kept, because its timer node puts 2.30 V across a 1.8 V device at ff_hot, and a version within the rating drew more from VH than attempt 1. Attempt 3 gives no gain: the same schematic set-up at full width gives 0.8785, because the narrower switches also carry less recyclable junction charge, and at ss_cold the narrower switches raise the VPP ripple to 121 mV in regulate. The shifter figures of every attempt at each corner are in `doc/level_shift_attempts.md`.
+
+## 5 Crossed corners
+
+`make crossings` runs each block bench once, outside CI, at four corners that cross supply against temperature and passives against transistors, through a configuration that `scripts/crossings.py` generates from the generator's own. All 28 runs of 2026-12-22 on the schematic passed, and every project row they feed was met (cmp_n_hold, cmp_p_hold, recycle_break_gap, recycle_make_gap, vh_gap_regulate). The main figures are listed below.
+
+| Figure | ss, -40 C, 1.9 V | ff, 85 C, 1.7 V | ss, -40 C, 1.7 V, res and cap low | ff, 85 C, 1.9 V, res and cap high |
+|---|---|---|---|---|
+| break / make gap of the plate driver (ns) | 0.98 / 1.04 | 1.36 / 1.39 | 1.52 / 1.55 | 1.01 / 1.07 |
+| plate edge, 10 to 90% (ns) | 16.2 | 12.4 | 16.3 | 14.1 |
+| shifter delay, VH / VBB (ns) | 1.42 / 1.52 | 1.61 / 1.54 | 1.96 / 2.09 | 1.27 / 1.27 |
+| VH hand-over, VPP at (V), VDD 1.7 / 1.9 V | 1.715 / 1.914 | 1.715 / 1.914 | 1.715 / 1.914 | 1.715 / 1.914 |
+| VH margin under 80 uA of pulsed load (V), VDD 1.7 / 1.9 V | -0.14 / -0.13 | -0.16 / -0.15 | -0.16 / -0.15 | -0.13 / -0.13 |
+| comparator_n / comparator_p delay (ns) | 0.74 / 1.71 | 0.71 / 1.63 | 0.91 / 2.38 | 0.61 / 1.29 |
+| comparator hold through reset | held | held | held | held |
+| divider taps, VPP / VBB (V) | 1.2006 / 0.0001 | 1.2006 / 0.0002 | 1.2006 / 0.0002 | 1.2006 / 0.0001 |
+
+## 6 CPU time
+
+The time of each run is listed below, read from the run folders of `.ci/run` in a clean clone on 2026-12-22, as wall time of each single-threaded ngspice run on 8 cores.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| regulate, 1.4 us | 21 | 111 to 151 s |
-| startup, 2.9 us | 3 | 223 to 234 s |
-| standby, 2.2 us | 1 | 102 s |
-| recycle, 1.6 us with its gate-charge companion | 1 | 148 s |
-| boost_supply_sweep | 6 | under 2 s |
+| regulate, 1.4 us | 21 | 89 to 123 s (99 s at tt) |
+| startup, 2.4 us | 3 | 152 to 203 s (157 s at tt) |
+| standby, 2.2 us | 1 | 97 s |
+| recycle, 1.6 us with its gate-charge companion | 1 | 151 s |
+| block benches | 15 | a few seconds each |
 
-The whole `signoff run signoff/whalepump.toml` in the work tree took 58.5 CPU-minutes of user time and 0.6 of system time, 8.6 minutes on 8 cores. The whole `.ci/run` in a clean clone, with the block-bench rows added after that run, took 67.3 CPU-minutes of user time and 0.6 of system time (67.9 in all), 9.9 minutes on 8 cores. Both gave the same figure for every row they share. The first whole check had taken 240 CPU-minutes.
+That `.ci/run` took 50.9 CPU-minutes of user time and 0.6 of system time (51.5 in all) and 7.9 minutes on 8 cores, and it includes the switch array's DRC, LVS, extraction and pump bench. The first whole check had taken 240 CPU-minutes.
+
+The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. That is about 55 fF for each 25 um unit, which may be Magic counting the MIM area a second time; it was not traced. The simulated flying capacitors are therefore about 5% larger than drawn.

@@ -23,7 +23,7 @@ The testbench `benches/blocks/level_shift_charge.sp` holds eight shifters, each 
 Charge is integrated over the second cycle. Delays run from the input at VDD/2 to the output at half its own swing, settling is to within 10% of the swing from the final rail, and idle current is averaged over 3 ns, 20 ns after each input edge. The figures were made with the command below, with `CORNER` set to tt, ss_cold and ff_hot in turn.
 
 ```
-signoff sim signoff/whalepump.toml level_shift_charge --corner CORNER --samples 0 --out build/helper_shift/CORNER
+signoff sim signoff/whalepump.toml level_shift_charge --corner CORNER --samples 0 --out build/level_shift/CORNER
 ```
 
 ## 3 Results
