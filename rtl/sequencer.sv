@@ -193,7 +193,7 @@ module sequencer (
   // --------------------------------------------------------------------------
   // The drivers hold their plates through the first half of every dead slot
   // and float only while the recycling switch is closed. The recycling gate
-  // driver turns on a few ns late, so the drivers are off before the plates
+  // driver turns on about 1 ns late, so the drivers are off before the plates
   // are shorted. At the end of the slot the slot registers and cmp_clk switch
   // on the same edge, and the drivers' slow turn-on masks that skew.
 

@@ -309,14 +309,19 @@ PLATE_NODES = ["pt1", "pt2", "pw1", "pw2", "nt1", "nt2", "pb1", "pb2", "nb1",
                "nb2", "vbb", "vdrv"]
 
 
+def _inside(data, start, stop):
+    """Mask of the samples inside a window that lies within the run."""
+    _span(data["time"], start, stop)
+    return (data["time"] >= start) & (data["time"] <= stop)
+
+
 def plate_excursions(data, start, stop):
     """Worst excursions of the top and bottom plates inside the window.
 
     A VPP top plate must stay above ground and below its switched n-well, a
     VBB top plate above VBB, and every bottom plate between VSS and VDRV.
     """
-    _span(data["time"], start, stop)
-    inside = (data["time"] >= start) & (data["time"] <= stop)
+    inside = _inside(data, start, stop)
     pick = {name: data[name][inside] for name in PLATE_NODES}
     bottom = np.concatenate([pick[name] for name in ("pb1", "pb2", "nb1", "nb2")])
     bottom_over = np.concatenate([pick[name] - pick["vdrv"]
@@ -334,8 +339,7 @@ def plate_excursions(data, start, stop):
 
 def vh_margin(data, start, stop):
     """Lowest VH minus the higher of VDD and VPP inside the window."""
-    _span(data["time"], start, stop)
-    inside = (data["time"] >= start) & (data["time"] <= stop)
+    inside = _inside(data, start, stop)
     higher = np.maximum(data["vdd"][inside], data["vpp"][inside])
     return float((data["vh"][inside] - higher).min())
 
