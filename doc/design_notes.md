@@ -96,6 +96,6 @@ The time of each run is listed below, read from the run folders of `.ci/run` in 
 | recycle, 1.6 us with its gate-charge companion | 1 | 151 s |
 | block benches | 15 | a few seconds each |
 
-That `.ci/run` took 50.9 CPU-minutes of user time and 0.6 of system time (51.5 in all) and 7.9 minutes on 8 cores, and it includes the switch array's DRC, LVS, extraction and pump bench. The first whole check had taken 240 CPU-minutes.
+That `.ci/run` took 50.9 CPU-minutes of user time and 0.6 of system time (51.5 in all) and 7.9 minutes on 8 cores, and it includes the switch array's DRC, LVS, extraction and pump bench. Two later clean-clone runs of the same circuits, after changes to the docs, tests and comments only, gave the same figure on every row in 52.5 and 59.6 CPU-minutes. The first whole check had taken 240 CPU-minutes.
 
 The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. That is about 55 fF for each 25 um unit, which may be Magic counting the MIM area a second time; it was not traced. The simulated flying capacitors are therefore about 5% larger than drawn.
