@@ -279,6 +279,13 @@ def gate_via(device, number=0):
     return x, y
 
 
+def gate_port(device, name):
+    """Gate fed on metal 2 from the cell's left edge, labelled there."""
+    gx, gy = gate_via(device)
+    hline("m2", 0.0, gx + 0.3, gy)
+    label("m2", name, 0.3, gy)
+
+
 def drop(x, y, lower, upper, half=0.4):
     stack(lower, upper, x - half, y - half, x + half, y + half)
 
@@ -335,18 +342,14 @@ def vpp_switch(x, y, well, charge_gate, output_gate):
     tie("via2", VDD_TRUNK[0], low, VDD_TRUNK[1], high)
     charge_drop = ((charge.x0 + charge.x1) / 2, (up_low + up_high) / 2)
     drop(*charge_drop, "m2", "m4", half=1.5)
-    gx, gy = gate_via(charge)
-    hline("m2", 0.0, gx + 0.3, gy)
-    label("m2", charge_gate, 0.3, gy)
+    gate_port(charge, charge_gate)
 
     # output switch: top plate on the inner stripes, VPP on the outer ones
     (low, high), (up_low, up_high) = output.halves([1, 3], [0, 2, 4], upper_span=(None, VPP_TRUNK[1]))
     tie("via2", VPP_TRUNK[0], up_low, VPP_TRUNK[1], up_high)
     output_drop = ((output.x0 + output.x1) / 2, (low + high) / 2)
     drop(*output_drop, "m2", "m4", half=1.5)
-    gx, gy = gate_via(output)
-    hline("m2", 0.0, gx + 0.3, gy)
-    label("m2", output_gate, 0.3, gy)
+    gate_port(output, output_gate)
 
     # well follower: top plate joins the output strap, well to the ring beside it
     stripes = range(len(follower.stripes))
@@ -395,18 +398,14 @@ def vbb_pair(x, y, ground_gate, output_gate):
     tie("via2", VSS_TRUNK[0], low, VSS_TRUNK[1], high)
     ground_drop = ((ground.x0 + ground.x1) / 2, (up_low + up_high) / 2)
     drop(*ground_drop, "m2", "m4", half=1.0)
-    gx, gy = gate_via(ground)
-    hline("m2", 0.0, gx + 0.3, gy)
-    label("m2", ground_gate, 0.3, gy)
+    gate_port(ground, ground_gate)
 
     (low, high), (up_low, up_high) = output.halves([1], [0, 2], upper_span=(None, VBB_TRUNK[1]))
     tie("via1", box[2] - TAP, up_low, box[2], up_high)
     tie("via2", VBB_TRUNK[0], up_low, VBB_TRUNK[1], up_high)
     output_drop = ((output.x0 + output.x1) / 2, (low + high) / 2)
     drop(*output_drop, "m2", "m4", half=1.0)
-    gx, gy = gate_via(output)
-    hline("m2", 0.0, gx + 0.3, gy)
-    label("m2", output_gate, 0.3, gy)
+    gate_port(output, output_gate)
 
     drops = [ground_drop, output_drop]
     for dx, dy in drops:
