@@ -28,6 +28,8 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | startup at tt | run void: ngspice error "out of range for ^" in a res_xhigh_po of divider_vpp | the operating point search with VPP forced to 0 V and VH free drove the resistor model out of range | `.ic` on VH (VDD) and the divider tap (0 V) |
 | regulate at tt | 183 CPU-seconds at a 2 ns step limit on the extracted core | the extraction and the new shifters add devices and nodes | 3 ns step limit, 114 CPU-seconds; the same run at 5 ns gave VPP and VBB means within 15 mV and 5 mV |
 | standby at tt | no figure: its only VBB transfer window ended 0.1 ns after the VPP one began | the rail presets put the second transfers of both rails too close | VPP preset 2.980 V |
+| recycle, narrower-switch attempt | ratio 1.004, with 6.52 pC a cycle with recycling and 6.49 pC without | the attempt ran the switch array from its schematic, and the estimated plate loads had already left the top netlist, so nothing was left to recycle | rerun with the estimated plate loads restored in the attempt's copy (0.878, section 4) |
+| switch_array layout | two 4 um fingers for each well follower gave 18 via 1 enclosure errors in the KLayout deck and 32 in Magic | the shared strap code places its end vias beyond the metal 1 stripe at that width | one 8 um finger, zero errors |
 | level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
 
 ## 2 Top-level benches

@@ -28,7 +28,7 @@ signoff sim signoff/whalepump.toml level_shift_charge --corner CORNER --samples 
 
 ## 3 Results
 
-The charge per shifter and cycle for the first cut (baseline) and both attempts is listed below. VH columns are drawn from VH, VBB columns are returned into VBB, and the VDD columns belong to the charge-switch and ground-switch shifters.
+The charge per shifter and cycle for the first cut (baseline) and both attempts is listed below, from runs of the testbench on the schematics on 2026-12-22. VH columns are drawn from VH, VBB columns are returned into VBB, and the VDD columns belong to the charge-switch and ground-switch shifters.
 
 | Attempt | Corner | VH, charge switch (pC) | VH, VPP output (pC) | VBB, ground switch (pC) | VBB, VBB output (pC) | VDD, hi (pC) | VDD, lo (pC) |
 |---|---|---|---|---|---|---|---|
