@@ -500,28 +500,29 @@ VSS_RIGHT   = (TG_X + 14.0, TG_X + 16.0)
 VDRV_TRUNK  = (TG_X + 17.0, TG_X + 19.0)
 RIGHT_EDGE  = TG_X + 21.0
 
+
+def join_array(array, first, second, trunk, name):
+    """Top-plate buses to their switches' risers, and the output trunk."""
+    for bus, group in ((array["low_bus"], first), (array["high_bus"], second)):
+        rect("m4", RISER[0], bus[0], ARRAY_X + 1.0, bus[1])
+        ys = [dy for _, dy in group["drops"]] + list(bus)
+        rect("m4", RISER[0], min(ys) - 0.5, RISER[1], max(ys) + 0.5)
+    rect("m3", trunk[0], first["box"][1], trunk[1], second["box"][3])
+    label("m3", name, sum(trunk) / 2, first["box"][1] + 1.0)
+
+
 # VPP switches, one near each top-plate bus
 switch_one = vpp_switch(SWITCH_X, vpp["low_bus"][1] + 3.0, "PW1", "PCG1", "POG1")
 switch_two_y = vpp["high_bus"][0] - 3.0 - (switch_one["box"][3] - switch_one["box"][1])
 switch_two = vpp_switch(SWITCH_X, switch_two_y, "PW2", "PCG2", "POG2")
-for bus, switch in ((vpp["low_bus"], switch_one), (vpp["high_bus"], switch_two)):
-    rect("m4", RISER[0], bus[0], ARRAY_X + 1.0, bus[1])
-    ys = [dy for _, dy in switch["drops"]] + list(bus)
-    rect("m4", RISER[0], min(ys) - 0.5, RISER[1], max(ys) + 0.5)
-rect("m3", VPP_TRUNK[0], switch_one["box"][1], VPP_TRUNK[1], switch_two["box"][3])
-label("m3", "VPP", sum(VPP_TRUNK) / 2, switch_one["box"][1] + 1.0)
+join_array(vpp, switch_one, switch_two, VPP_TRUNK, "VPP")
 
 # VBB switches in one deep n-well
 pair_one = vbb_pair(SWITCH_X + 2.4, VBB_Y + 8.0, "NGG1", "NOG1")
 pair_two_y = pair_one["box"][3] + 1.0
 pair_two = vbb_pair(SWITCH_X + 2.4, pair_two_y, "NGG2", "NOG2")
 well = deep_well([pair_one, pair_two])
-for bus, pair in ((vbb["low_bus"], pair_one), (vbb["high_bus"], pair_two)):
-    rect("m4", RISER[0], bus[0], ARRAY_X + 1.0, bus[1])
-    ys = [dy for _, dy in pair["drops"]] + list(bus)
-    rect("m4", RISER[0], min(ys) - 0.5, RISER[1], max(ys) + 0.5)
-rect("m3", VBB_TRUNK[0], pair_one["box"][1], VBB_TRUNK[1], pair_two["box"][3])
-label("m3", "VBB", sum(VBB_TRUNK) / 2, pair_one["box"][1] + 1.0)
+join_array(vbb, pair_one, pair_two, VBB_TRUNK, "VBB")
 
 # recycling switches beside the middle of each array
 recyclers = []
