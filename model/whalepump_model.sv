@@ -1,0 +1,259 @@
+// ============================================================================
+// whalepump_model.sv           real-number model of the dual-rail generator
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module whalepump_model (
+  input  logic clk,
+  input  logic en,
+  input  logic stby,
+  input  logic rec_en,
+  input  logic reg_off,
+  input  real  vdd,
+  input  real  vref,
+  input  real  i_vpp,
+  input  real  i_vbb,
+  output real  vpp,
+  output real  vbb,
+  output logic vpp_high,
+  output logic vbb_low,
+  output logic cmp_clk,
+  output logic p_up1,
+  output logic p_dn1,
+  output logic p_up2,
+  output logic p_dn2,
+  output logic p_chg1,
+  output logic p_chg2,
+  output logic p_off1,
+  output logic p_off2,
+  output logic p_rec,
+  output logic p_lock,
+  output logic n_up1,
+  output logic n_dn1,
+  output logic n_up2,
+  output logic n_dn2,
+  output logic n_gnd1,
+  output logic n_gnd2,
+  output logic n_out1,
+  output logic n_out2,
+  output logic n_rec
+);
+
+  // --------------------------------------------------------------------------
+  // Parameters from the block simulations
+  // --------------------------------------------------------------------------
+  // Defaults are hand figures at typical. The model bench replaces them with
+  // plusargs from the block runs at its corner.
+
+  localparam real C_RAIL = 200e-12;
+
+  real r_precharge = 130.0;    // VDD to VPP while VPP is below VDD
+  real r_div_vpp   = 3.0e6;    // VPP sense string
+  real r_div_vbb   = 2.2e6;    // VREF to VBB sense string
+  real k_div_vpp   = 0.4;      // VPP tap ratio
+  real k_div_vbb   = 6.0 / 11; // VBB tap ratio, from VREF
+  real offset_vpp  = 0.0;      // comparator_n, at its inputs
+  real offset_vbb  = 0.0;      // comparator_p, at its inputs
+  real delay_vpp   = 1.0;      // ns from cmp_clk to a decision
+  real delay_vbb   = 1.0;
+
+  initial begin
+    r_precharge = plusarg_real("r_precharge", r_precharge);
+    r_div_vpp   = plusarg_real("r_div_vpp", r_div_vpp);
+    r_div_vbb   = plusarg_real("r_div_vbb", r_div_vbb);
+    k_div_vpp   = plusarg_real("k_div_vpp", k_div_vpp);
+    k_div_vbb   = plusarg_real("k_div_vbb", k_div_vbb);
+    offset_vpp  = plusarg_real("offset_vpp", offset_vpp);
+    offset_vbb  = plusarg_real("offset_vbb", offset_vbb);
+    delay_vpp   = plusarg_real("delay_vpp", delay_vpp);
+    delay_vbb   = plusarg_real("delay_vbb", delay_vbb);
+  end
+
+  // --------------------------------------------------------------------------
+  // Pumps
+  // --------------------------------------------------------------------------
+  // The ideal doubler opens at 2 VDD and the ideal inverter at -VDD, each
+  // with its flying capacitance, until the block runs say otherwise.
+
+  pump_model #(.NAME("vpp"), .LEVEL_FIRST(1.6), .LEVEL_STEP(0.4),
+               .V_OPEN(3.6), .C_FLYING(30e-12), .C_RAIL(C_RAIL)) pump_vpp ();
+
+  pump_model #(.NAME("vbb"), .LEVEL_FIRST(0.0), .LEVEL_STEP(-0.3),
+               .V_OPEN(-1.8), .C_FLYING(20e-12), .C_RAIL(C_RAIL)) pump_vbb ();
+
+  // --------------------------------------------------------------------------
+  // Rails
+  // --------------------------------------------------------------------------
+  // Loads and sense strings discharge the rails continuously. While VPP is
+  // below VDD the precharge switch pulls it up with its own time constant.
+
+  real last_update = 0.0;
+
+  initial begin
+    vpp = 0.0;
+    vbb = 0.0;
+  end
+
+  task automatic advance;
+    real dt;
+    dt = ($realtime - last_update) * 1e-9;
+    last_update = $realtime;
+    if (dt <= 0.0) return;
+    if (vpp < vdd)
+      vpp = vdd - (vdd - vpp) * $exp(-dt / (r_precharge * C_RAIL));
+    vpp = vpp - (i_vpp + vpp / r_div_vpp) * dt / C_RAIL;
+    vbb = vbb + (i_vbb + (vref - vbb) / r_div_vbb) * dt / C_RAIL;
+  endtask
+
+  always @(clk) advance();
+
+  // A transfer starts when an output switch closes. The boosted shifters
+  // draw their gate charge from VH, which is VPP once VPP is above VDD.
+  always @(negedge p_off1 or negedge p_off2)
+    if (en === 1'b1) begin
+      advance();
+      if (vpp > vdd) vpp = vpp - pump_vpp.gate_charge(vpp) / C_RAIL;
+      vpp = vpp + pump_vpp.transfer_step(vpp);
+    end
+
+  always @(posedge n_out1 or posedge n_out2)
+    if (en === 1'b1) begin
+      advance();
+      vbb = vbb + pump_vbb.transfer_step(vbb);
+    end
+
+  // --------------------------------------------------------------------------
+  // Comparators
+  // --------------------------------------------------------------------------
+  // Each decides its delay after cmp_clk rises and holds through the reset.
+
+  real tap_vpp, tap_vbb;
+
+  always @(posedge cmp_clk) begin
+    advance();
+    tap_vpp = k_div_vpp * vpp;
+    tap_vbb = vref - k_div_vbb * (vref - vbb);
+    fork
+      #(delay_vpp) vpp_high = tap_vpp > vref + offset_vpp;
+      #(delay_vbb) vbb_low  = tap_vbb < -offset_vbb;
+    join
+  end
+
+  initial begin
+    vpp_high = 1'b0;
+    vbb_low  = 1'b0;
+  end
+
+  // --------------------------------------------------------------------------
+  // Phase sequencer, the product RTL
+  // --------------------------------------------------------------------------
+
+  sequencer seq (
+    .clk      (clk),
+    .en       (en),
+    .stby     (stby),
+    .rec_en   (rec_en),
+    .reg_off  (reg_off),
+    .vpp_high (vpp_high),
+    .vbb_low  (vbb_low),
+    .cmp_clk  (cmp_clk),
+    .p_up1    (p_up1),
+    .p_dn1    (p_dn1),
+    .p_up2    (p_up2),
+    .p_dn2    (p_dn2),
+    .p_chg1   (p_chg1),
+    .p_chg2   (p_chg2),
+    .p_off1   (p_off1),
+    .p_off2   (p_off2),
+    .p_rec    (p_rec),
+    .p_lock   (p_lock),
+    .n_up1    (n_up1),
+    .n_dn1    (n_dn1),
+    .n_up2    (n_up2),
+    .n_dn2    (n_dn2),
+    .n_gnd1   (n_gnd1),
+    .n_gnd2   (n_gnd2),
+    .n_out1   (n_out1),
+    .n_out2   (n_out2),
+    .n_rec    (n_rec)
+  );
+
+endmodule
+
+// ============================================================================
+// One pump, characterised at five rail levels
+// ============================================================================
+// Between two characterised levels a pump is an open-circuit level Voc and
+// an output resistance R per transfer, |q| = |Voc - V| T / R into a held rail.
+// Into the rail capacitance the flying capacitance T / R shares its charge:
+//   dV = (Voc - V) C / (C + C_RAIL),  C = T / R.
+// Beyond the characterised span the nearest pair extends. The gate charge
+// is what the boosted shifters draw from VH for one transfer.
+
+module pump_model #(
+  parameter string NAME        = "vpp",
+  parameter real   LEVEL_FIRST = 1.6,
+  parameter real   LEVEL_STEP  = 0.4,
+  parameter real   V_OPEN      = 3.6,
+  parameter real   C_FLYING    = 30e-12,
+  parameter real   C_RAIL      = 200e-12
+);
+
+  localparam int  LEVELS     = 5;
+  localparam real T_TRANSFER = 50e-9;
+  localparam real SIGN       = LEVEL_STEP > 0 ? 1.0 : -1.0;
+
+  real level       [LEVELS];
+  real charge      [LEVELS];
+  real gate_charge_at [LEVELS];
+
+  initial
+    for (int k = 0; k < LEVELS; k++) begin
+      level[k]  = plusarg_real($sformatf("%s_level_%0d", NAME, k),
+                               LEVEL_FIRST + k * LEVEL_STEP);
+      charge[k] = plusarg_real($sformatf("%s_charge_%0d", NAME, k),
+                               SIGN * C_FLYING * (V_OPEN - level[k]));
+      gate_charge_at[k] = plusarg_real($sformatf("%s_gate_charge_%0d", NAME, k), 0.0);
+    end
+
+  function automatic int span(input real v);
+    int index = 0;
+    for (int k = 1; k < LEVELS - 1; k++)
+      if (LEVEL_STEP > 0 ? v > level[k] : v < level[k]) index = k;
+    return index;
+  endfunction
+
+  function automatic real output_resistance(input int k);
+    return SIGN * T_TRANSFER * (level[k + 1] - level[k]) / (charge[k] - charge[k + 1]);
+  endfunction
+
+  function automatic real open_level(input int k);
+    return level[k] + SIGN * charge[k] * output_resistance(k) / T_TRANSFER;
+  endfunction
+
+  function automatic real transfer_step(input real v);
+    int  k;
+    real c_flying;
+    k        = span(v);
+    c_flying = T_TRANSFER / output_resistance(k);
+    return (open_level(k) - v) * c_flying / (c_flying + C_RAIL);
+  endfunction
+
+  function automatic real gate_charge(input real v);
+    int k = span(v);
+    return gate_charge_at[k]
+           + (gate_charge_at[k + 1] - gate_charge_at[k]) * (v - level[k]) / LEVEL_STEP;
+  endfunction
+
+endmodule
+
+// ============================================================================
+// Plusarg with a default
+// ============================================================================
+
+function automatic real plusarg_real(input string name, input real default_value);
+  real value;
+  if ($value$plusargs({name, "=%g"}, value)) return value;
+  return default_value;
+endfunction
