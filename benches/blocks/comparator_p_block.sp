@@ -62,7 +62,9 @@ let llow = 0.2*vddv
 set half = "$&half"
 set hlow = "$&hlow"
 set llow = "$&llow"
-meas tran tcross when v(out)=$half rise=1 td=0.25u
+* The first edge either way marks the trip, so that an inverted comparator
+* still gives a trip point and fails its hold check below.
+meas tran tcross when v(out)=$half cross=1 td=0.25u
 let tedge = 10e-9 + floor((tcross - 10e-9)/100e-9)*100e-9
 let tnow  = tedge - 0.2e-9
 let tlast = tedge - 100.2e-9
