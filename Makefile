@@ -9,7 +9,7 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
-.PHONY: all sequencer test test-python test-rtl sim layout crossings signoff check clean
+.PHONY: all sequencer flow test test-python test-rtl sim layout crossings signoff check clean
 
 all: sequencer
 
@@ -25,6 +25,13 @@ build/sequencer.v: rtl/sequencer.sv rtl/synth.ys
 
 build/sequencer.spice: build/sequencer.v scripts/verilog_to_spice.py
 	$(PYTHON) scripts/verilog_to_spice.py build/sequencer.v $(HD_SPICE) -o $@
+
+# ----------------------------------------------------------------------------
+# Sequencer through ORFS: routed block and its timing, into build/flow
+# ----------------------------------------------------------------------------
+
+flow:
+	SIGNOFF_DIR= bash scripts/sequencer_flow.sh
 
 # ----------------------------------------------------------------------------
 # Tests of the project's own code
