@@ -44,7 +44,15 @@ The table below gives the worst figure of each row over tt, ss_cold and ff_hot, 
 
 The switch array had zero DRC errors in the KLayout and Magic decks and matched its schematic in LVS. That `.ci/run` took 51.5 CPU-minutes (user plus system) and 7.9 minutes on 8 cores.
 
-The VPP ripple row is a stretch goal. It reached 154.5 mV at tt, where transfers in three cycles running and one more 150 ns later carried VPP from 2.975 V to 3.149 V, and 107 and 89 mV at ss_cold and ff_hot. The recycling row stays open. Its charge budget and three recorded attempts are in `doc/design_notes.md`, and they show that the switch gates alone keep the ratio near 0.80. The model, the sequencer's own sign-off benches and the planted faults are not built yet. Every open row and part is listed in `signoff/pending`. The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
+The VPP ripple row is a stretch goal. It reached 154.5 mV at tt, where transfers in three cycles running and one more 150 ns later carried VPP from 2.975 V to 3.149 V, and 107 and 89 mV at ss_cold and ff_hot. The recycling row stays open. Its charge budget and three recorded attempts are in `doc/design_notes.md`, and they show that the switch gates alone keep the ratio near 0.80. The model, the sequencer's logic bench and the planted faults are not built yet. Every open row and part is listed in `signoff/pending`. The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
+
+The sequencer is also placed and routed by the stock OpenROAD flow on sky130_fd_sc_hd at 40 MHz, and its bench `sequencer_flow` times the routed block with the flow's SPEF, one Liberty corner at a time, with a 5% derate. The SDC holds every output to 5 ns from the clock edge that launches it and gives the comparator decisions 8 ns after the rising edge, ahead of their sampling at the falling edge. One run of that bench alone (`signoff sim` at tt, not a clean-clone run) gave the figures below in 1.8 CPU-minutes.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| detailed-route DRC and antenna violations | 0 | 0 | routed block |
+| worst setup slack | 0 ns | 0.909 ns | ss_100C_1v60, cmp_clk register to p_up2 |
+| worst hold slack | 0 ns | 0.128 ns | ff_n40C_1v95, reset release to the prescaler (removal) |
 
 ## 3 Use
 
@@ -53,7 +61,8 @@ The VPP ripple row is a stretch goal. It reached 154.5 mV at tt, where transfers
 | `make` | synthesise the sequencer onto sky130_fd_sc_hd and write its SPICE netlist |
 | `make sim` | regulate bench at tt, plot of VPP and VBB in `doc/regulate_tt.png` |
 | `make layout` | draw the switch array into `build/gds/switch_array.gds` and its picture `doc/switch_array.png` |
+| `make flow` | place and route the sequencer with the OpenROAD flow into `build/flow` and print its violations and worst slacks |
 | `make crossings` | block benches at four crossed corners, outside CI (`doc/design_notes.md`, section 5) |
 | `make check` | the test command: unit tests, the Icarus sequencer bench, and `signoff run` on the switch array and on the generator |
 
-The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, the sky130A kit under `PDK_ROOT`, Python with numpy, matplotlib and pytest, and a Python with the klayout module in `PYTHON_EXE`.
+The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout, the sky130A kit under `PDK_ROOT`, Python with numpy, matplotlib and pytest, and a Python with the klayout module in `PYTHON_EXE`.
