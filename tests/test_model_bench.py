@@ -1,0 +1,151 @@
+# =============================================================================
+# test_model_bench.py        known-answer tests of the model and its bench
+# =============================================================================
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
+import model_bench  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+# -----------------------------------------------------------------------------
+# Ideal pumps
+# -----------------------------------------------------------------------------
+# A doubler opening at 3.6 V with 30 pF and an inverter opening at -1.8 V
+# with 20 pF deliver C (Voc - V) per transfer into a held rail.
+
+def ideal_parameters():
+    parameters = {"vdd": 1.8, "vref": 1.2, "r_precharge": 240.0,
+                  "offset_vpp": 0.002, "k_div_vpp": 0.4,
+                  "offset_vbb": 0.001, "k_div_vbb": 6.0 / 11}
+    for k in range(model_bench.LEVELS):
+        parameters[f"vpp_level_{k}"] = 1.6 + 0.4 * k
+        parameters[f"vpp_charge_{k}"] = 30e-12 * (3.6 - (1.6 + 0.4 * k))
+        parameters[f"vbb_level_{k}"] = -0.3 * k
+        parameters[f"vbb_charge_{k}"] = 20e-12 * (-0.3 * k + 1.8)
+    return parameters
+
+
+def test_span_figures_of_ideal_pumps():
+    figures = model_bench.span_figures(ideal_parameters())
+    assert figures["model_vpp_open_v"] == pytest.approx(3.6)
+    assert figures["model_vpp_res_kohm"] == pytest.approx(50e-9 / 30e-12 * 1e-3)
+    assert figures["model_vbb_open_v"] == pytest.approx(-1.8)
+    assert figures["model_vbb_res_kohm"] == pytest.approx(50e-9 / 20e-12 * 1e-3)
+
+
+def test_trip_levels_from_offsets():
+    figures = model_bench.span_figures(ideal_parameters())
+    assert figures["model_vpp_trip_v"] == pytest.approx(1.202 / 0.4)
+    # the VBB tap falls to -1 mV at VBB = 1.2 - 1.201 * 11 / 6
+    assert figures["model_vbb_trip_v"] == pytest.approx(1.2 - 1.201 * 11 / 6)
+
+
+def test_model_parameters_from_block_figures():
+    blocks = {
+        "pump_levels": {},
+        "precharge": {"r_precharge_ohm": 240.0},
+        "divider": {"i_vpp_ua": 1.0, "i_vbb_ua": 1.1, "fb_vpp_v": 1.2, "fb_vbb_v": 0.0},
+        "comparator_n": {"offset_mv": -0.5, "delay_ns": 0.7},
+        "comparator_p": {"offset_mv": 0.7, "delay_ns": 1.7},
+    }
+    for k in range(model_bench.LEVELS):
+        blocks["pump_levels"].update({f"level_vpp_{k}": 1.6 + 0.4 * k, f"q_vpp_pc_{k}": 40 - 7 * k,
+                                      f"q_vh_pc_{k}": 1.0, f"level_vbb_{k}": -0.3 * k,
+                                      f"q_vbb_pc_{k}": 36 - 6 * k})
+    parameters = model_bench.model_parameters(blocks, 1.8, 1.2)
+    assert parameters["vpp_charge_1"] == pytest.approx(33e-12)
+    assert parameters["vbb_charge_4"] == pytest.approx(12e-12)
+    assert parameters["r_div_vpp"] == pytest.approx(3.0e6)
+    assert parameters["r_div_vbb"] == pytest.approx(2.2e6 / 1.1)
+    assert parameters["k_div_vbb"] == pytest.approx(1.2 / 2.2)
+    assert parameters["offset_vpp"] == pytest.approx(-0.5e-3)
+    assert parameters["delay_vbb"] == pytest.approx(1.7)
+    del blocks["comparator_p"]["delay_ns"]
+    with pytest.raises(model_bench.BenchError):
+        model_bench.model_parameters(blocks, 1.8, 1.2)
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+
+def test_error_is_relative_to_the_transistors():
+    assert model_bench.error_pct(0.5, 0.4) == pytest.approx(25.0)
+    assert model_bench.error_pct(0.4, 0.5) == pytest.approx(20.0)
+    with pytest.raises(MeasureError):
+        model_bench.error_pct(0.4, 0.0)
+
+
+def test_parse_figures_skips_garbled_lines():
+    text = "vpp_ua = 101.5\nnoise\nq = nan?\nlevel_vbb_0 = -0\nq_vpp_pc_0 = 4.2e+01\n"
+    figures = model_bench.parse_figures(text)
+    assert figures == {"vpp_ua": 101.5, "level_vbb_0": 0.0, "q_vpp_pc_0": 42.0}
+
+
+def write_trace(path, time, vpp, vbb):
+    with open(path, "w") as handle:
+        handle.write("time vpp vbb i_vpp i_vbb en stby rec_en reg_off\n")
+        for row in zip(time, vpp, vbb):
+            handle.write("%.6e %.6f %.6f 5e-05 5e-05 1 0 1 0\n" % row)
+
+
+def test_model_figures_of_a_known_trace(tmp_path):
+    time = np.arange(0, 22e-6, 12.5e-9)
+    vpp = np.where(time < 0.55e-6, 1.8 + time / 0.5e-6, 3.0 + 0.02 * np.sin(time / 50e-9))
+    vbb = np.where(time < 0.5e-6, -time / 0.5e-6, -1.0 - 0.01 * np.sin(time / 50e-9))
+    path = tmp_path / "model_trace.dat"
+    write_trace(path, time, vpp, vbb)
+    figures = model_bench.model_figures(str(path))
+    # VPP crosses 2.85 V at 0.525 us, VBB -0.85 V at 0.425 us
+    assert figures["model_vpp_settle_us"] == pytest.approx(0.475, abs=0.013)
+    assert figures["model_vbb_settle_us"] == pytest.approx(0.375, abs=0.013)
+    assert figures["model_vpp_ripple_mv"] == pytest.approx(40.0, rel=0.02)
+    assert figures["model_vbb_ripple_mv"] == pytest.approx(20.0, rel=0.02)
+
+
+def test_model_figures_of_a_short_trace_fail(tmp_path):
+    time = np.arange(0, 10e-6, 12.5e-9)
+    path = tmp_path / "model_trace.dat"
+    write_trace(path, time, np.full(time.size, 3.0), np.full(time.size, -1.0))
+    with pytest.raises(MeasureError):
+        model_bench.model_figures(str(path))
+    with pytest.raises(MeasureError):
+        model_bench.model_figures(str(tmp_path / "none.dat"))
+
+
+# -----------------------------------------------------------------------------
+# The model itself
+# -----------------------------------------------------------------------------
+# With regulation held off, each transfer shares C (Voc - V) with the 200 pF
+# rail, and the load takes d = I T / C_RAIL back over each 50 ns. Just ahead
+# of a transfer the rail sits at Voc - I T (1/C + 1/C_RAIL). The bench samples
+# 1 ns after each clock edge, so it sees the rail 1 ns after a transfer and
+# 11.5 ns before the next one.
+
+def test_model_open_circuit_levels(tmp_path):
+    binary = str(tmp_path / "open.vvp")
+    sources = [os.path.join(ROOT, "tests", "cases", "model_open_circuit_tb.sv"),
+               os.path.join(ROOT, "model", "whalepump_model.sv"),
+               os.path.join(ROOT, "rtl", "sequencer.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, check=True)
+    result = subprocess.run(["vvp", "-n", binary], check=True, capture_output=True, text=True)
+    figures = model_bench.parse_figures(result.stdout)
+
+    load_vpp = 50e-6 + 3.5 / 3.0e6
+    load_vbb = 50e-6 + 2.9 / 2.2e6
+    droop_vpp = load_vpp * 50e-9 / 200e-12
+    droop_vbb = load_vbb * 50e-9 / 200e-12
+    low_vpp = 3.6 - load_vpp * 50e-9 * (1 / 30e-12 + 1 / 200e-12)
+    high_vbb = -1.8 + load_vbb * 50e-9 * (1 / 20e-12 + 1 / 200e-12)
+    assert figures["vpp_low"] == pytest.approx(low_vpp + droop_vpp * 11.5 / 50, abs=0.002)
+    assert figures["vbb_high"] == pytest.approx(high_vbb - droop_vbb * 11.5 / 50, abs=0.002)
+    assert figures["vpp_high"] - figures["vpp_low"] == pytest.approx(droop_vpp * 37.5 / 50, rel=0.02)
+    assert figures["vbb_high"] - figures["vbb_low"] == pytest.approx(droop_vbb * 37.5 / 50, rel=0.02)
