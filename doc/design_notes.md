@@ -32,7 +32,6 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | switch_array layout | two 4 um fingers for each well follower gave 18 via 1 enclosure errors in the KLayout deck and 32 in Magic | the shared strap code places its end vias beyond the metal 1 stripe at that width | one 8 um finger, zero errors |
 | level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
 | model bench, pump characterisation | at tt the switch array driven by 100 ohm pulse sources with 13 ns plate edges delivered 19.9 pC a transfer into 2.8 V and 8.6 pC into 3.2 V, about 15% less near 3.0 V than a transfer of the generator's start-up | the generator's plate drivers switch a bottom plate in about 1 ns, and the slow source edges lose charge | the pump deck drives the switch array through the real plate drivers and level shifters; 23.5 and 11.6 pC, and the model's VPP settling agrees with the transistors within 1.3% at the three corners |
-| planted model fault | the level shifter of one VPP charge switch on VDD instead of VH moved the transistor settling from 0.457 to 0.555 us at tt and from 0.609 to 0.855 us at ss_cold | that switch gate swings only to VDD, so its capacitor charges short of VDD, and the model's block runs use correct shifters | kept as the planted fault charge_shifter_supply, caught by model_settle (17.3% at tt, 29.6% at ss_cold) |
 
 ## 2 Top-level benches
 
