@@ -121,3 +121,18 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - high
      - the sequencer's ``[[cell]]`` has both ``netlist`` and ``schematic``
      - every row at tt, ss_cold and ff_hot in ``.ci/run``: 31 of 38 rows met, the 7 others are pending
+   * - L-1
+     - the first synchroniser stage of EN drives the asynchronous resets of the eight top-plate switch registers, so an EN edge close to the slot clock can release them from a metastable node
+     - low
+     - none; in reset and in the first clock after it the same registers hold every output switch open, and only the charge and ground switches differ between the two, so either resolution is a safe state
+     - no run can show metastability; the reset test of ``sequencer_sim`` releases EN at many phases of the clock (row logic_reset)
+   * - L-2
+     - STBY is sampled by a single register that feeds both clock-gate enables, so an STBY edge close to the rising CLK edge can reach a gate enable unresolved
+     - low
+     - none in the logic; the datasheet holds STBY, REC_EN and REG_OFF to change clear of the rising edge, and the sequencer's timing constraints give them 5 ns after it
+     - ``sequencer_flow``: the constrained paths meet setup and hold at both corners (rows flow_setup_slack and flow_hold_slack)
+   * - M-1
+     - the model's pump deck, driven by sources with 13 ns plate edges, gave about 15% less charge a transfer near 3.0 V than the generator
+     - medium
+     - the deck drives the switch array through the real plate drivers and level shifters
+     - ``model`` at every corner: VPP settling error within the 15% of row model_settle (figures in the datasheet)
