@@ -36,9 +36,11 @@ test-python:
 	$(PYTHON) -m pytest -q tests
 
 test-rtl:
-	@mkdir -p build
-	iverilog -g2012 -o build/sequencer_tb.vvp tests/sequencer_tb.sv rtl/sequencer.sv
-	vvp -n build/sequencer_tb.vvp
+	@mkdir -p build/sequencer_sim
+	bash scripts/sequencer_sim.sh > build/sequencer_sim/figures.txt
+	@cat build/sequencer_sim/figures.txt
+	@grep -qx 'failures = 0' build/sequencer_sim/figures.txt
+	@grep -qx 'reset_unknowns = 0' build/sequencer_sim/figures.txt
 
 # ----------------------------------------------------------------------------
 # Main simulation: regulation at typical, with a plot of both rails

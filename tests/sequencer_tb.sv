@@ -1,5 +1,5 @@
 // ============================================================================
-// sequencer_tb.sv              self-checking testbench of the phase sequencer
+// sequencer_tb.sv              self-checking bench of the sequencer in the model
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -7,21 +7,32 @@
 module sequencer_tb;
 
   // --------------------------------------------------------------------------
-  // Stimulus and device
+  // Clock, inputs and model
   // --------------------------------------------------------------------------
 
-  localparam real PERIOD = 25.0;
-  localparam real HALF   = 12.5;
+  localparam real PERIOD     = 25.0;
+  localparam real HALF       = 12.5;
+  localparam real SETTLE     = 4000.0;
+  localparam real LOAD_FULL  = 50e-6;
+  localparam real LOAD_LIGHT = 5e-6;
 
-  logic clk = 1'b0;
-  logic en, stby, rec_en, reg_off, vpp_high, vbb_low;
-  logic cmp_clk;
+  logic clk     = 1'b0;
+  logic en;
+  logic stby    = 1'b0;
+  logic rec_en  = 1'b1;
+  logic reg_off = 1'b0;
+  real  vdd     = 1.8;
+  real  vref    = 1.2;
+  real  i_vpp   = LOAD_FULL;
+  real  i_vbb   = LOAD_FULL;
+  real  vpp, vbb;
+  logic vpp_high, vbb_low, cmp_clk;
   logic p_up1, p_dn1, p_up2, p_dn2, p_chg1, p_chg2, p_off1, p_off2, p_rec, p_lock;
   logic n_up1, n_dn1, n_up2, n_dn2, n_gnd1, n_gnd2, n_out1, n_out2, n_rec;
 
   always #(HALF) clk = ~clk;
 
-  sequencer dut (.*);
+  whalepump_model dut (.*);
 
   // outputs in port order
   logic [19:0] outputs;
@@ -36,13 +47,32 @@ module sequencer_tb;
     return names[19 - bit_index];
   endfunction
 
+  // Each pump by index, 0 for VPP in the low nibble and 1 for VBB in the high
+  // one. Drivers are {up1, dn1, up2, dn2} and switches {charge1, output1,
+  // charge2, output2}, 1 when closed.
+  logic [7:0] drivers;
+  logic [7:0] switches;
+  logic [1:0] recycling;
+  assign drivers   = {{n_up1, n_dn1, n_up2, n_dn2}, {p_up1, p_dn1, p_up2, p_dn2}};
+  assign switches  = {{n_gnd1, n_out1, n_gnd2, n_out2}, {p_chg1, !p_off1, p_chg2, !p_off2}};
+  assign recycling = {n_rec, p_rec};
+
+  string pump_name [2] = '{"VPP", "VBB"};
+
+  // park and release patterns
+  localparam logic [19:0] PARK             = 20'b0_0101_1111_00_1010_1100_0;
+  localparam logic [7:0]  PARK_DRIVERS     = 8'b1010_0101;
+  localparam logic [7:0]  PHASE_A_DRIVERS  = 8'b0110_1001;
+  localparam logic [7:0]  PHASE_A_SWITCHES = 8'b0110_0110;
+
   // --------------------------------------------------------------------------
   // Failure log
   // --------------------------------------------------------------------------
 
   int failures       = 0;
   int reset_unknowns = 0;
-  int model_checks   = 0;
+  int checks         = 0;
+  int shown          = 40;
 
   function automatic bit near(input real value, input real target);
     return value > target - 0.05 && value < target + 0.05;
@@ -50,77 +80,61 @@ module sequencer_tb;
 
   task automatic fail(input string message);
     failures++;
-    if (failures <= 30) $display("FAIL %0.1f ns: %s", $realtime, message);
+    if (failures <= shown) $display("FAIL %0.3f ns: %s", $realtime, message);
   endtask
-
-  // --------------------------------------------------------------------------
-  // Rail and comparator model
-  // --------------------------------------------------------------------------
-  // Each transfer moves a rail 15 percent of the way to its open-circuit
-  // level and the load droops it every clock. In pattern mode the decisions
-  // come from a seeded random stream instead.
-
-  real vpp = 0.0;
-  real vbb = 0.0;
-  bit  pattern_mode = 1'b0;
-
-  always @(negedge p_off1 or negedge p_off2)
-    if (en === 1'b1) vpp = vpp + 0.15 * (3.4 - vpp);
-
-  always @(posedge n_out1 or posedge n_out2)
-    if (en === 1'b1) vbb = vbb + 0.15 * (-1.7 - vbb);
-
-  always @(posedge clk) begin
-    vpp = vpp - 0.004;
-    vbb = vbb + 0.003;
-  end
-
-  always @(posedge cmp_clk) begin
-    #2;
-    if (pattern_mode) begin
-      vpp_high = $urandom % 2;
-      vbb_low  = $urandom % 3 == 0;
-    end else begin
-      vpp_high = vpp > 3.0;
-      vbb_low  = vbb < -1.0;
-    end
-  end
 
   // --------------------------------------------------------------------------
   // Reference model
   // --------------------------------------------------------------------------
-  // A slot-level model of the sequencer. Pump 0 is the VPP doubler and pump
-  // 1 the VBB inverting pump. After EN rises the first clock edge only leaves
-  // the synchroniser, the second opens every top-plate switch and the third
-  // starts phase A. STBY is taken at one slot boundary and sets the length
-  // of the slot that starts at the next.
+  // A slot-level model of the sequencer from its specification. Slots count
+  // 0 to 3 (phase A, dead, phase B, dead) from the release. After EN rises
+  // the first clock edge only leaves the synchroniser, the second opens every
+  // top-plate switch and the third starts phase A. STBY is taken at one slot
+  // boundary and sets the length of the slot that starts at the next. The
+  // decisions, REC_EN and REG_OFF are taken at mid last period of a dead slot.
 
-  int release_count  = 0;
-  bit model_stby_seen;
-  int period         = 0;
-  int slot_periods   = 1;
-  bit dead           = 1'b0;
-  bit sampled        = 1'b0;
-  bit half     [2];
-  bit run      [2];
-  bit reached  [2];
-  bit armed    [2];
-  bit ran      [2];
-  int transfer [2];
+  int  release_count = 0;
+  int  period        = 0;
+  int  slot_periods  = 1;
+  int  slot          = 0;
+  bit  dead          = 1'b0;
+  bit  sampled       = 1'b0;
+  bit  stby_seen     = 1'b0;
+  bit  half     [2];
+  bit  run      [2];
+  bit  reached  [2];
+  bit  armed    [2];
+  bit  ran      [2];
+  int  transfer [2];
+
+  // inputs as the last sample took them
+  bit  sample_beyond  [2];
+  bit  sample_reached [2];
+  bit  sample_rec_en;
+  bit  sample_reg_off;
+  logic [3:0] held_drivers [2];
+
+  string slot_names [4] = '{"phase A", "dead slot after A", "phase B", "dead slot after B"};
 
   task automatic model_reset;
-    release_count = 0;
-    period        = 0;
-    slot_periods  = 1;
-    dead          = 1'b0;
-    sampled       = 1'b0;
+    release_count  = 0;
+    period         = 0;
+    slot_periods   = 1;
+    slot           = 0;
+    dead           = 1'b0;
+    sampled        = 1'b0;
+    sample_rec_en  = 1'b0;
+    sample_reg_off = 1'b0;
     for (int pump = 0; pump < 2; pump++) begin
-      half[pump]     = 1'b0;
-      run[pump]      = 1'b1;
-      reached[pump]  = 1'b0;
-      armed[pump]    = 1'b0;
-      ran[pump]      = 1'b0;
-      transfer[pump] = 0;
+      half[pump]           = 1'b0;
+      run[pump]            = 1'b1;
+      reached[pump]        = 1'b0;
+      armed[pump]          = 1'b0;
+      ran[pump]            = 1'b0;
+      transfer[pump]       = 0;
+      sample_beyond[pump]  = 1'b0;
+      sample_reached[pump] = 1'b0;
+      held_drivers[pump]   = PARK_DRIVERS[4 * pump +: 4];
     end
   endtask
 
@@ -141,6 +155,7 @@ module sequencer_tb;
     end
   endtask
 
+  initial model_reset();
   always @(negedge en) model_reset();
 
   always @(posedge clk) begin
@@ -151,7 +166,8 @@ module sequencer_tb;
         release_count++;
         if (release_count == 3) begin
           period       = 0;
-          slot_periods = model_stby_seen ? 4 : 1;
+          slot_periods = stby_seen ? 4 : 1;
+          slot         = 0;
           start_phase();
         end
       end else begin
@@ -159,24 +175,30 @@ module sequencer_tb;
         boundary = period == slot_periods;
         if (boundary) begin
           period       = 0;
-          slot_periods = model_stby_seen ? 4 : 1;
+          slot_periods = stby_seen ? 4 : 1;
+          slot         = (slot + 1) % 4;
           if (dead) start_phase();
           else      start_dead();
         end
       end
     end
-    if (boundary) model_stby_seen = stby;
+    if (boundary) stby_seen = stby;
   end
 
   always @(negedge clk)
     if (en && release_count == 3 && dead && period == slot_periods - 1) begin
-      armed[0]   = rec_en && reached[0];
-      armed[1]   = rec_en && reached[1];
-      run[0]     = reg_off || !vpp_high;
-      run[1]     = reg_off || !vbb_low;
-      reached[0] = reached[0] || vpp_high;
-      reached[1] = reached[1] || vbb_low;
-      sampled    = 1'b1;
+      sample_beyond[0]  = vpp_high;
+      sample_beyond[1]  = vbb_low;
+      sample_reached[0] = reached[0];
+      sample_reached[1] = reached[1];
+      sample_rec_en     = rec_en;
+      sample_reg_off    = reg_off;
+      for (int pump = 0; pump < 2; pump++) begin
+        armed[pump]   = rec_en && reached[pump];
+        run[pump]     = reg_off || !sample_beyond[pump];
+        reached[pump] = reached[pump] || sample_beyond[pump];
+      end
+      sampled = 1'b1;
     end
 
   // expected outputs in port order
@@ -185,7 +207,7 @@ module sequencer_tb;
     logic p_chg [3], p_off [3], n_gnd [3], n_out [3], rec [2];
     int   other;
 
-    // park
+    // release
     if (release_count < 3) begin
       for (int cap = 1; cap <= 2; cap++) begin
         up[0][cap] = 1'b0;  dn[0][cap] = 1'b1;
@@ -195,11 +217,9 @@ module sequencer_tb;
         n_gnd[cap] = release_count < 2;
         n_out[cap] = 1'b0;
       end
-      rec[0] = 1'b0;
-      rec[1] = 1'b0;
       return {1'b0, up[0][1], dn[0][1], up[0][2], dn[0][2], p_chg[1], p_chg[2],
-              p_off[1], p_off[2], rec[0], reached[0], up[1][1], dn[1][1], up[1][2],
-              dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], rec[1]};
+              p_off[1], p_off[2], 1'b0, reached[0], up[1][1], dn[1][1], up[1][2],
+              dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], 1'b0};
     end
 
     // held driver levels
@@ -246,238 +266,574 @@ module sequencer_tb;
             dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], rec[1]};
   endfunction
 
-  // compare 6 ns after each clock edge
   task automatic compare_with_model;
     logic [19:0] expected;
     expected = expected_outputs();
-    model_checks++;
+    checks++;
     for (int bit_index = 0; bit_index < 20; bit_index++)
       if (outputs[bit_index] !== expected[bit_index])
-        fail($sformatf("%s is %b, model expects %b", output_name(bit_index),
-                       outputs[bit_index], expected[bit_index]));
+        fail($sformatf("%s is %b, model expects %b (%s)", output_name(bit_index),
+                       outputs[bit_index], expected[bit_index], slot_names[slot]));
   endtask
 
-  always @(clk) begin
-    #6;
-    compare_with_model();
+  // --------------------------------------------------------------------------
+  // Switch edges
+  // --------------------------------------------------------------------------
+  // A switch's partner on the same capacitor is its bit xor 1.
+
+  function automatic string switch_name(input int bit_index);
+    string names [8] = '{"VPP output switch 2", "VPP charge switch 2",
+                         "VPP output switch 1", "VPP charge switch 1",
+                         "VBB output switch 2", "VBB ground switch 2",
+                         "VBB output switch 1", "VBB ground switch 1"};
+    return names[bit_index];
+  endfunction
+
+  real closed_at [8];
+  real opened_at [8];
+  real en_fall_time  = -1.0e9;
+  int  en_falls      = 0;
+
+  always @(negedge en) begin
+    en_fall_time = $realtime;
+    en_falls++;
   end
 
-  // --------------------------------------------------------------------------
-  // Rules at every strobe
-  // --------------------------------------------------------------------------
-
-  logic [19:0] park_outputs;
-  assign park_outputs = {1'b0, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b1, 1'b1, 1'b1, 1'b0,
-                         1'b0, 1'b1, 1'b0, 1'b1, 1'b0, 1'b1, 1'b1, 1'b0, 1'b0, 1'b0};
-
-  real en_fall_time = 0.0;
-  always @(negedge en) en_fall_time = $realtime;
-
-  initial begin
-    #0.25;
-    forever begin
-      if ($realtime > 2.0 && $isunknown(outputs)) begin
-        for (int bit_index = 0; bit_index < 20; bit_index++)
-          if ($isunknown(outputs[bit_index])) begin
-            reset_unknowns++;
-            if (reset_unknowns <= 10)
-              $display("UNKNOWN %0.1f ns: %s", $realtime, output_name(bit_index));
-          end
-      end
-
-      // drivers
-      if (p_up1 && p_dn1) fail("p_up1 and p_dn1 both high");
-      if (p_up2 && p_dn2) fail("p_up2 and p_dn2 both high");
-      if (n_up1 && n_dn1) fail("n_up1 and n_dn1 both high");
-      if (n_up2 && n_dn2) fail("n_up2 and n_dn2 both high");
-
-      // top-plate switches
-      if (p_chg1 && !p_off1) fail("charge and output switch 1 of VPP both closed");
-      if (p_chg2 && !p_off2) fail("charge and output switch 2 of VPP both closed");
-      if (n_gnd1 && n_out1)  fail("ground and output switch 1 of VBB both closed");
-      if (n_gnd2 && n_out2)  fail("ground and output switch 2 of VBB both closed");
-      if (cmp_clk && (p_chg1 || p_chg2 || !p_off1 || !p_off2 ||
-                      n_gnd1 || n_gnd2 || n_out1 || n_out2))
-        fail("top-plate switch closed in a dead slot");
-
-      // recycling
-      if (p_rec && (!cmp_clk || !rec_en || !reached[0] || p_up1 || p_dn1 || p_up2 || p_dn2))
-        fail("p_rec outside a three-stated, armed dead slot");
-      if (n_rec && (!cmp_clk || !rec_en || !reached[1] || n_up1 || n_dn1 || n_up2 || n_dn2))
-        fail("n_rec outside a three-stated, armed dead slot");
-
-      // park
-      if (en === 1'b0 && $realtime - en_fall_time > 1.0 && outputs !== park_outputs)
-        fail($sformatf("park state wrong with EN low: %b", outputs));
-
-      #0.5;
-    end
-  end
-
-  // --------------------------------------------------------------------------
-  // Edges and slot lengths
-  // --------------------------------------------------------------------------
-
-  real output_change_time [20];
   genvar watched;
+  generate
+    for (watched = 0; watched < 8; watched++) begin : switch_watch
+      initial begin
+        closed_at[watched] = -1.0e9;
+        opened_at[watched] = -1.0e9;
+      end
+      always @(switches[watched])
+        if (switches[watched] === 1'b1)      closed_at[watched] = $realtime;
+        else if (switches[watched] === 1'b0) opened_at[watched] = $realtime;
+    end
+  endgenerate
+
+  // two changes of one output at one instant
+  real output_change_time [20];
   generate
     for (watched = 0; watched < 20; watched++) begin : glitch_watch
       initial output_change_time[watched] = -1.0;
       always @(outputs[watched]) begin
-        if ($realtime > 0.0 && $realtime == output_change_time[watched])
+        if ($realtime > 1.0 && $realtime == output_change_time[watched])
           fail($sformatf("%s changed twice at one instant", output_name(watched)));
         output_change_time[watched] = $realtime;
       end
     end
   endgenerate
 
-  // recycling lasts the last half period of the dead slot
-  real p_rec_rise = 0.0, n_rec_rise = 0.0;
-  always @(posedge p_rec) p_rec_rise = $realtime;
-  always @(posedge n_rec) n_rec_rise = $realtime;
-  always @(negedge p_rec)
-    if (cmp_clk !== 1'b0 && en === 1'b1) fail("p_rec fell inside the dead slot");
-    else if (en === 1'b1 && !near($realtime - p_rec_rise, HALF)) fail("p_rec not half a period long");
-  always @(negedge n_rec)
-    if (cmp_clk !== 1'b0 && en === 1'b1) fail("n_rec fell inside the dead slot");
-    else if (en === 1'b1 && !near($realtime - n_rec_rise, HALF)) fail("n_rec not half a period long");
+  // --------------------------------------------------------------------------
+  // Rules
+  // --------------------------------------------------------------------------
+  // Checked 1 ps after every output change, when every output of the instant
+  // has settled, and at each strobe. A driver's up and dn may swap at one
+  // edge, and the drivers may float or resume at the edge where recycling
+  // closes or opens, because the plate driver and the recycling gate driver
+  // make those gaps themselves. A top-plate switch must close at least one
+  // clock period after its partner opened, except at EN fall, where the
+  // asynchronous park closes the charge and ground switches at the instant
+  // the output switches open.
 
-  // slot length from the mode that STBY held through the two slots before
-  real cmp_edge_time = -1.0;
-  real stby_change_time = 0.0;
-  int  slots_fast = 0, slots_standby = 0;
-  always @(stby) stby_change_time = $realtime;
-  always @(negedge en) cmp_edge_time = -1.0;
-  always @(cmp_clk)
-    if (en === 1'b1) begin
-      if (cmp_edge_time >= 0.0) begin
-        real length, expected;
-        length   = $realtime - cmp_edge_time;
-        expected = stby ? 4 * PERIOD : PERIOD;
-        if (!near(length, PERIOD) && !near(length, 4 * PERIOD))
-          fail($sformatf("slot of %0.1f ns", length));
-        else if (cmp_edge_time - stby_change_time > 8 * PERIOD && !near(length, expected))
-          fail($sformatf("slot of %0.1f ns with STBY %b", length, stby));
-        if (near(length, PERIOD)) slots_fast++;
-        else                  slots_standby++;
-      end
-      cmp_edge_time = $realtime;
+  function automatic logic [3:0] pump_drivers(input int pump);
+    return pump == 0 ? drivers[3:0] : drivers[7:4];
+  endfunction
+
+  function automatic logic [3:0] pump_switches(input int pump);
+    return pump == 0 ? switches[3:0] : switches[7:4];
+  endfunction
+
+  function automatic logic up(input int pump, input int cap);
+    return drivers[4 * pump + (cap == 1 ? 3 : 1)];
+  endfunction
+
+  function automatic logic dn(input int pump, input int cap);
+    return drivers[4 * pump + (cap == 1 ? 2 : 0)];
+  endfunction
+
+  function automatic logic charge_closed(input int pump, input int cap);
+    return switches[4 * pump + (cap == 1 ? 3 : 1)];
+  endfunction
+
+  function automatic logic output_closed(input int pump, input int cap);
+    return switches[4 * pump + (cap == 1 ? 2 : 0)];
+  endfunction
+
+  task automatic check_unknowns;
+    if ($realtime > 2.0 && $isunknown(outputs))
+      for (int bit_index = 0; bit_index < 20; bit_index++)
+        if ($isunknown(outputs[bit_index])) begin
+          reset_unknowns++;
+          if (reset_unknowns <= 10)
+            $display("UNKNOWN %0.3f ns: %s", $realtime, output_name(bit_index));
+        end
+  endtask
+
+  task automatic check_rules;
+    bit released, phase;
+    int cap;
+
+    check_unknowns();
+
+    // park
+    if (en === 1'b0) begin
+      if ($realtime > 2.0 && outputs !== PARK)
+        fail($sformatf("park state wrong with EN low: %b", outputs));
+      return;
     end
+    if (en !== 1'b1) return;
 
-  // half bits alternate across skipped phases
-  int last_transfer_p = 0, last_transfer_n = 0;
-  int transfers_p = 0, transfers_n = 0, skips_p = 0, skips_n = 0;
-  always @(negedge en) begin
-    last_transfer_p = 0;
-    last_transfer_n = 0;
+    released = release_count == 3;
+    phase    = released && !dead;
+
+    // slot order
+    if (released && cmp_clk !== dead)
+      fail($sformatf("cmp_clk %b in %s", cmp_clk, slot_names[slot]));
+
+    for (int pump = 0; pump < 2; pump++) begin
+
+      // break before make, levels
+      for (cap = 1; cap <= 2; cap++) begin
+        if (up(pump, cap) && dn(pump, cap))
+          fail($sformatf("%s driver %0d has up and dn both high", pump_name[pump], cap));
+        if (charge_closed(pump, cap) && output_closed(pump, cap))
+          fail($sformatf("%s capacitor %0d has its charge and output switch both closed",
+                         pump_name[pump], cap));
+      end
+
+      // break before make, one edge
+      for (int index = 0; index < 4; index++) begin
+        int bit_index, partner;
+        bit_index = 4 * pump + index;
+        partner   = bit_index ^ 1;
+        if (switches[bit_index] === 1'b1 && closed_at[bit_index] > $realtime - 0.002 &&
+            closed_at[bit_index] != en_fall_time &&
+            closed_at[bit_index] - opened_at[partner] < PERIOD - 0.01)
+          fail($sformatf("%s closed %0.3f ns after %s opened", switch_name(bit_index),
+                         closed_at[bit_index] - opened_at[partner], switch_name(partner)));
+      end
+
+      // dead slots
+      if ((cmp_clk === 1'b1 || (released && dead)) && pump_switches(pump) !== 4'b0000)
+        fail($sformatf("%s top-plate switch closed in a dead slot (%b)", pump_name[pump],
+                       pump_switches(pump)));
+
+      // recycling
+      if (recycling[pump] === 1'b1) begin
+        if (!(released && dead && sampled) || cmp_clk !== 1'b1)
+          fail($sformatf("%s recycling outside the second half of a dead slot",
+                         pump_name[pump]));
+        else if (!sample_rec_en)
+          fail($sformatf("%s recycling with REC_EN low", pump_name[pump]));
+        else if (!sample_reached[pump])
+          fail($sformatf("%s recycling before its rail first reached target",
+                         pump_name[pump]));
+        else if (sample_beyond[pump] && !sample_reg_off)
+          fail($sformatf("%s recycling before a skipped phase", pump_name[pump]));
+        if (pump_drivers(pump) !== 4'b0000)
+          fail($sformatf("%s recycling while its drivers drive (%b)", pump_name[pump],
+                         pump_drivers(pump)));
+      end else if (released && dead && sampled && sample_rec_en && sample_reached[pump] &&
+                   (sample_reg_off || !sample_beyond[pump]))
+        fail($sformatf("%s not recycling before a phase that runs", pump_name[pump]));
+
+      // phases
+      if (phase) begin
+        bit expect_run, running;
+        expect_run = sample_reg_off || !sample_beyond[pump];
+        running    = output_closed(pump, 1) || output_closed(pump, 2);
+        if (expect_run && !running)
+          fail($sformatf("%s skipped %s though %s", pump_name[pump], slot_names[slot],
+                         sample_reg_off ? "REG_OFF was high" : "its rail was short of target"));
+        if (!expect_run && running)
+          fail($sformatf("%s ran %s though its comparator reported the rail beyond target",
+                         pump_name[pump], slot_names[slot]));
+        if (!running) begin
+          if (pump_switches(pump) !== 4'b0000)
+            fail($sformatf("%s closed a switch in a skipped phase (%b)", pump_name[pump],
+                           pump_switches(pump)));
+          if (pump_drivers(pump) !== held_drivers[pump])
+            fail($sformatf("%s moved a plate in a skipped phase (%b, held %b)",
+                           pump_name[pump], pump_drivers(pump), held_drivers[pump]));
+        end else begin
+          cap = output_closed(pump, 1) ? 1 : 2;
+          if (output_closed(pump, 3 - cap) || !charge_closed(pump, 3 - cap) ||
+              charge_closed(pump, cap))
+            fail($sformatf("%s switches %b in a phase", pump_name[pump],
+                           pump_switches(pump)));
+          if (pump_drivers(pump) !== (pump == 0 ? (cap == 1 ? 4'b1001 : 4'b0110)
+                                           : (cap == 1 ? 4'b0110 : 4'b1001)))
+            fail($sformatf("%s drivers %b with capacitor %0d on the output",
+                           pump_name[pump], pump_drivers(pump), cap));
+        end
+      end
+    end
+  endtask
+
+  always @(outputs or en) begin
+    #0.001;
+    check_rules();
   end
 
-  task automatic check_alternation(input string pump, inout int last, input int cap);
-    if (last == 0 && cap != 1)
-      fail($sformatf("first %s transfer after reset on capacitor %0d", pump, cap));
-    if (last != 0 && cap == last)
-      fail($sformatf("%s capacitor %0d transferred twice in a row", pump, cap));
-    last = cap;
+  // --------------------------------------------------------------------------
+  // Strobe, 6 ns after each clock edge
+  // --------------------------------------------------------------------------
+
+  always @(clk) begin
+    #6;
+    if (en === 1'b1 && release_count == 3) begin
+      compare_with_model();
+      if (dead && !sampled) begin
+        held_drivers[0] = pump_drivers(0);
+        held_drivers[1] = pump_drivers(1);
+      end
+    end
+    check_rules();
+  end
+
+  // --------------------------------------------------------------------------
+  // Slot lengths
+  // --------------------------------------------------------------------------
+  // A slot takes STBY from the boundary before it, at most 100 ns before it
+  // starts, so its length is judged only when STBY has held for longer.
+
+  real slot_start       = -1.0;
+  bit  slot_stby;
+  bit  slot_steady;
+  real stby_change_time = 0.0;
+  int  slots_fast       = 0;
+  int  slots_standby    = 0;
+
+  always @(stby) stby_change_time = $realtime;
+
+  task automatic begin_slot;
+    slot_start  = $realtime;
+    slot_stby   = stby;
+    slot_steady = $realtime - stby_change_time > 4 * PERIOD + 1.0;
   endtask
 
-  always @(negedge p_off1) if (en) begin check_alternation("VPP", last_transfer_p, 1); transfers_p++; end
-  always @(negedge p_off2) if (en) begin check_alternation("VPP", last_transfer_p, 2); transfers_p++; end
-  always @(posedge n_out1) if (en) begin check_alternation("VBB", last_transfer_n, 1); transfers_n++; end
-  always @(posedge n_out2) if (en) begin check_alternation("VBB", last_transfer_n, 2); transfers_n++; end
+  always @(negedge en) slot_start = -1.0;
 
-  always @(negedge cmp_clk)
+  always @(cmp_clk)
     if (en === 1'b1) begin
-      #1;
-      if (!cmp_clk && p_off1 && p_off2) skips_p++;
-      if (!cmp_clk && !n_out1 && !n_out2) skips_n++;
+      if (slot_start >= 0.0) begin
+        real length;
+        length = $realtime - slot_start;
+        if (!near(length, PERIOD) && !near(length, 4 * PERIOD))
+          fail($sformatf("slot of %0.3f ns", length));
+        else if (slot_steady && !near(length, slot_stby ? 4 * PERIOD : PERIOD))
+          fail($sformatf("slot of %0.3f ns with STBY %b", length, slot_stby));
+        if (near(length, PERIOD))          slots_fast++;
+        else if (near(length, 4 * PERIOD)) slots_standby++;
+      end
+      begin_slot();
     end
 
   // --------------------------------------------------------------------------
-  // Scenario
+  // Release
   // --------------------------------------------------------------------------
-  // Inputs change 4 ns after a rising edge to stay clear of every sample.
 
-  task automatic wait_periods(input int count);
-    repeat (count) @(posedge clk);
-    #4;
+  int releases = 0;
+
+  task automatic check_release;
+    int falls;
+    falls = en_falls;
+
+    @(posedge clk) #0.001;
+    if (en_falls != falls) return;
+    if (outputs !== PARK)
+      fail($sformatf("first clock after EN rose left the park state: %b", outputs));
+
+    @(posedge clk) #0.001;
+    if (en_falls != falls) return;
+    if (switches !== 8'h00 || drivers !== PARK_DRIVERS)
+      fail($sformatf("second clock after EN rose: switches %b, drivers %b", switches, drivers));
+
+    @(posedge clk) #0.001;
+    if (en_falls != falls) return;
+    if (switches !== PHASE_A_SWITCHES || drivers !== PHASE_A_DRIVERS || cmp_clk !== 1'b0)
+      fail($sformatf("third clock after EN rose did not start phase A: switches %b, drivers %b",
+                     switches, drivers));
+    begin_slot();
+    releases++;
   endtask
 
-  initial begin
-    en       = 1'b1;
-    stby     = 1'b0;
-    rec_en   = 1'b1;
-    reg_off  = 1'b0;
-    vpp_high = 1'b0;
-    vbb_low  = 1'b0;
+  always @(posedge en) fork check_release(); join_none
 
-    // power up with EN low
+  // --------------------------------------------------------------------------
+  // Recycling pulses
+  // --------------------------------------------------------------------------
+  // Recycling closes at the sample and opens at the end of the dead slot,
+  // half a period in either mode.
+
+  real rec_rise [2] = '{0.0, 0.0};
+  int  recycles [2] = '{0, 0};
+  int  rec_held_off = 0;
+
+  always @(posedge p_rec) rec_rise[0] = $realtime;
+  always @(posedge n_rec) rec_rise[1] = $realtime;
+
+  task automatic check_rec_fall(input int pump);
+    if (en !== 1'b1) return;
+    recycles[pump]++;
+    if (cmp_clk !== 1'b0)
+      fail($sformatf("%s recycling opened inside the dead slot", pump_name[pump]));
+    else if (!near($realtime - rec_rise[pump], HALF))
+      fail($sformatf("%s recycling lasted %0.3f ns", pump_name[pump], $realtime - rec_rise[pump]));
+  endtask
+
+  always @(negedge p_rec) check_rec_fall(0);
+  always @(negedge n_rec) check_rec_fall(1);
+
+  // dead slots in which REC_EN alone held recycling off
+  always @(negedge clk)
+    if (en && release_count == 3 && dead && period == slot_periods - 1) begin
+      #0.001;
+      for (int pump = 0; pump < 2; pump++)
+        if (!sample_rec_en && sample_reached[pump] && (sample_reg_off || !sample_beyond[pump]))
+          rec_held_off++;
+    end
+
+  // --------------------------------------------------------------------------
+  // Transfers, skips and alternation
+  // --------------------------------------------------------------------------
+  // Counted at the first strobe of each phase slot.
+
+  int transfers [2]     = '{0, 0};
+  int skips [2]         = '{0, 0};
+  int alternations [2]  = '{0, 0};
+  int reg_off_overrides = 0;
+  int last_cap [2]      = '{0, 0};
+  bit skipped_since [2] = '{1'b0, 1'b0};
+
+  always @(negedge en) begin
+    last_cap      = '{0, 0};
+    skipped_since = '{1'b0, 1'b0};
+  end
+
+  always @(posedge clk) begin
+    #6.002;
+    if (en === 1'b1 && release_count == 3 && !dead && period == 0)
+      for (int pump = 0; pump < 2; pump++) begin
+        int cap;
+        cap = output_closed(pump, 1) === 1'b1 ? 1 : output_closed(pump, 2) === 1'b1 ? 2 : 0;
+        if (cap == 0) begin
+          skips[pump]++;
+          skipped_since[pump] = 1'b1;
+        end else begin
+          transfers[pump]++;
+          if (sample_reg_off && sample_beyond[pump]) reg_off_overrides++;
+          if (last_cap[pump] == 0 && cap != 1)
+            fail($sformatf("first %s transfer after release on capacitor %0d",
+                           pump_name[pump], cap));
+          if (last_cap[pump] != 0 && cap == last_cap[pump])
+            fail($sformatf("%s capacitor %0d transferred twice in a row%s", pump_name[pump],
+                           cap, skipped_since[pump] ? " across a skip" : ""));
+          if (last_cap[pump] != 0 && skipped_since[pump]) alternations[pump]++;
+          last_cap[pump]      = cap;
+          skipped_since[pump] = 1'b0;
+        end
+      end
+  end
+
+  // --------------------------------------------------------------------------
+  // Comparators against the rails
+  // --------------------------------------------------------------------------
+  // The rails are read 0.5 ns after cmp_clk rises, as the model saw them at
+  // the edge, and the decisions 1.5 ns after it.
+
+  always @(posedge cmp_clk)
+    if (en === 1'b1) begin
+      real tap_vpp, tap_vbb, rail_vpp, rail_vbb;
+      #0.5;
+      rail_vpp = vpp;
+      rail_vbb = vbb;
+      tap_vpp  = dut.k_div_vpp * rail_vpp - vref - dut.offset_vpp;
+      tap_vbb  = vref - dut.k_div_vbb * (vref - rail_vbb) + dut.offset_vbb;
+      #1.0;
+      if ((tap_vpp > 1e-6 && vpp_high !== 1'b1) || (tap_vpp < -1e-6 && vpp_high !== 1'b0))
+        fail($sformatf("vpp_high %b with VPP %0.4f V", vpp_high, rail_vpp));
+      if ((tap_vbb < -1e-6 && vbb_low !== 1'b1) || (tap_vbb > 1e-6 && vbb_low !== 1'b0))
+        fail($sformatf("vbb_low %b with VBB %0.4f V", vbb_low, rail_vbb));
+    end
+
+  // --------------------------------------------------------------------------
+  // Regulation window
+  // --------------------------------------------------------------------------
+  // Held in fast mode with regulation on and 50 uA on both rails, once these
+  // conditions have lasted SETTLE since EN rose or the last change. SETTLE
+  // covers the slowest recovery, VBB pulled back from the inverter's open
+  // level of -1.8 V after REG_OFF, about 3.2 us at 50 uA.
+
+  real settle_start   = 0.0;
+  real vpp_min = 1e9, vpp_max = -1e9, vbb_min = 1e9, vbb_max = -1e9;
+  int  window_samples = 0;
+  bit  vpp_outside    = 1'b0;
+  bit  vbb_outside    = 1'b0;
+
+  always @(en or stby or reg_off or i_vpp or i_vbb) settle_start = $realtime;
+
+  always @(posedge clk) begin
+    bit settled;
+    settled = en === 1'b1 && !stby && !reg_off && i_vpp == LOAD_FULL && i_vbb == LOAD_FULL &&
+              $realtime - settle_start >= SETTLE;
+    if (settled) begin
+      window_samples++;
+      if (vpp < vpp_min) vpp_min = vpp;
+      if (vpp > vpp_max) vpp_max = vpp;
+      if (vbb < vbb_min) vbb_min = vbb;
+      if (vbb > vbb_max) vbb_max = vbb;
+      if ((vpp < 2.85 || vpp > 3.20) && !vpp_outside)
+        fail($sformatf("VPP %0.4f V outside 2.85 to 3.20 V in regulation", vpp));
+      if ((vbb < -1.15 || vbb > -0.85) && !vbb_outside)
+        fail($sformatf("VBB %0.4f V outside -1.15 to -0.85 V in regulation", vbb));
+      vpp_outside = vpp < 2.85 || vpp > 3.20;
+      vbb_outside = vbb < -1.15 || vbb > -0.85;
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Stimulus
+  // --------------------------------------------------------------------------
+  // Every input change falls 1.0 to 11.5 ns after a clock edge, clear of the
+  // samples. The random part is bounded by its count of mode changes.
+
+  int seed             = 1;
+  int mode_changes     = 400;
+  int en_pulses        = 0;
+  int en_falls_standby = 0;
+
+  function automatic int random_range(input int low, input int high);
+    return low + int'($unsigned($random(seed)) % (high - low + 1));
+  endfunction
+
+  task automatic wait_edges(input int count);
+    repeat (count) @(clk);
+    #(random_range(1000, 11500) / 1000.0);
+  endtask
+
+  task automatic wait_periods(input int count);
+    wait_edges(2 * count);
+  endtask
+
+  task automatic pulse_en(input int low_edges);
+    en = 1'b0;
+    en_pulses++;
+    if (stby_seen) en_falls_standby++;
+    wait_edges(low_edges);
+    en = 1'b1;
+  endtask
+
+  function automatic real random_load();
+    case (random_range(0, 2))
+      0:       return 0.0;
+      1:       return LOAD_LIGHT;
+      default: return LOAD_FULL;
+    endcase
+  endfunction
+
+  initial begin
+    void'($value$plusargs("seed=%d", seed));
+    void'($value$plusargs("mode_changes=%d", mode_changes));
+    void'($value$plusargs("shown=%d", shown));
+
+    // power-up with EN low
     #1 en = 1'b0;
     wait_periods(8);
     en = 1'b1;
 
-    // start-up from zero rails, fast mode
+    // start-up and regulation, fast mode, 50 uA
     wait_periods(240);
 
-    // random decisions, fast then standby
-    pattern_mode = 1'b1;
-    wait_periods(120);
-    stby = 1'b1;
+    // standby at 5 uA
+    i_vpp = LOAD_LIGHT;
+    i_vbb = LOAD_LIGHT;
+    stby  = 1'b1;
     wait_periods(200);
-    stby = 1'b0;
-    wait_periods(80);
-
-    // rail model in standby
-    pattern_mode = 1'b0;
-    stby = 1'b1;
-    wait_periods(240);
-    stby = 1'b0;
-    wait_periods(60);
+    pulse_en(7);
+    wait_periods(120);
+    stby  = 1'b0;
+    i_vpp = LOAD_FULL;
+    i_vbb = LOAD_FULL;
+    wait_periods(120);
 
     // recycling off, then regulation off
-    pattern_mode = 1'b1;
     rec_en = 1'b0;
-    wait_periods(60);
+    wait_periods(80);
     rec_en  = 1'b1;
     reg_off = 1'b1;
-    wait_periods(60);
-    reg_off = 1'b0;
-    wait_periods(40);
-
-    // EN pulses, in standby and in fast mode
-    stby = 1'b1;
-    wait_periods(41);
-    en = 1'b0;
-    wait_periods(6);
-    en = 1'b1;
-    wait_periods(120);
-    en = 1'b0;
-    wait_periods(3);
-    stby = 1'b0;
-    en = 1'b1;
     wait_periods(80);
+    reg_off = 1'b0;
+    wait_periods(120);
 
-    // STBY toggled at every position within a slot
-    for (int step = 0; step < 24; step++) begin
-      stby = !stby;
-      wait_periods(9 + step % 5);
+    // random mode changes
+    for (int change = 0; change < mode_changes; change++) begin
+      case (random_range(0, 11))
+        0, 1, 2: stby    = !stby;
+        3, 4:    rec_en  = !rec_en;
+        5:       reg_off = !reg_off;
+        6, 7:    i_vpp   = random_load();
+        8, 9:    i_vbb   = random_load();
+        default: pulse_en(random_range(1, 24));
+      endcase
+      case (random_range(0, 9))
+        0:       wait_periods(random_range(200, 400));
+        1, 2, 3: wait_periods(random_range(40, 200));
+        default: wait_periods(random_range(2, 40));
+      endcase
     end
-    stby = 1'b0;
-    wait_periods(40);
+
+    // regulation after the random part
+    stby    = 1'b0;
+    rec_en  = 1'b1;
+    reg_off = 1'b0;
+    i_vpp   = LOAD_FULL;
+    i_vbb   = LOAD_FULL;
+    wait_periods(200);
 
     // EN low in the middle of a period
     @(negedge clk) #3 en = 1'b0;
+    en_pulses++;
     wait_periods(4);
 
-    $display("model_checks = %0d", model_checks);
+    // every rule exercised
+    for (int pump = 0; pump < 2; pump++) begin
+      if (transfers[pump] == 0)    fail($sformatf("no %s transfer", pump_name[pump]));
+      if (skips[pump] == 0)        fail($sformatf("no %s skip", pump_name[pump]));
+      if (alternations[pump] == 0) fail($sformatf("no %s transfer after a skip", pump_name[pump]));
+      if (recycles[pump] == 0)     fail($sformatf("no %s recycling", pump_name[pump]));
+    end
+    if (slots_fast == 0)        fail("no fast slot");
+    if (slots_standby == 0)     fail("no standby slot");
+    if (rec_held_off == 0)      fail("no dead slot with recycling held off by REC_EN");
+    if (reg_off_overrides == 0) fail("no phase run by REG_OFF against its comparator");
+    if (en_falls_standby == 0)  fail("no EN fall in standby");
+    if (window_samples == 0)    fail("no sample in the regulation window");
+
+    $display("checks = %0d", checks);
     $display("slots_fast = %0d", slots_fast);
     $display("slots_standby = %0d", slots_standby);
-    $display("transfers_p = %0d", transfers_p);
-    $display("transfers_n = %0d", transfers_n);
-    $display("skips_p = %0d", skips_p);
-    $display("skips_n = %0d", skips_n);
+    $display("transfers_vpp = %0d", transfers[0]);
+    $display("transfers_vbb = %0d", transfers[1]);
+    $display("skips_vpp = %0d", skips[0]);
+    $display("skips_vbb = %0d", skips[1]);
+    $display("alternations_after_skip_vpp = %0d", alternations[0]);
+    $display("alternations_after_skip_vbb = %0d", alternations[1]);
+    $display("recycles_vpp = %0d", recycles[0]);
+    $display("recycles_vbb = %0d", recycles[1]);
+    $display("recycling_held_off = %0d", rec_held_off);
+    $display("reg_off_overrides = %0d", reg_off_overrides);
+    $display("en_pulses = %0d", en_pulses);
+    $display("releases = %0d", releases);
+    $display("window_samples = %0d", window_samples);
+    $display("vpp_min_v = %0.4f", vpp_min);
+    $display("vpp_max_v = %0.4f", vpp_max);
+    $display("vbb_min_v = %0.4f", vbb_min);
+    $display("vbb_max_v = %0.4f", vbb_max);
     $display("failures = %0d", failures);
     $display("reset_unknowns = %0d", reset_unknowns);
-    if (failures > 0 || reset_unknowns > 0) $fatal(1);
     $finish;
   end
 
