@@ -125,12 +125,17 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the first synchroniser stage of EN drives the asynchronous resets of the eight top-plate switch registers, so an EN edge close to the slot clock can release them from a metastable node
      - low
      - none; in reset and in the first clock after it the same registers hold every output switch open, and only the charge and ground switches differ between the two, so either resolution is a safe state
-     - no run can show metastability; the reset test of ``sequencer_sim`` releases EN at many phases of the clock (row logic_reset)
+     - no run can show metastability, so the finding rests on the reset and first-clock states read from the RTL; ``sequencer_sim`` checks both states after every EN pulse (row logic_bench)
    * - L-2
      - STBY is sampled by a single register that feeds both clock-gate enables, so an STBY edge close to the rising CLK edge can reach a gate enable unresolved
      - low
      - none in the logic; the datasheet holds STBY, REC_EN and REG_OFF to change clear of the rising edge, and the sequencer's timing constraints give them 5 ns after it
      - ``sequencer_flow``: the constrained paths meet setup and hold at both corners (rows flow_setup_slack and flow_hold_slack)
+   * - L-3
+     - EN falling in a phase slot resets the switch registers at once, so the charge or ground switch of the transferring capacitor closes at the instant its output switch opens
+     - low
+     - none; the overlap lasts the difference of two shifter delays, about 1 ns, and an estimate of the current through both switches over that time puts the loss at tens of mV on VPP once for each EN fall, which the precharge and the next start-up restore
+     - ``sequencer_sim`` exempts this edge and counts every other overlap as a failure (row logic_bench); EN falling in a phase is not simulated on transistors, because the startup bench drops EN on a phase-to-dead edge
    * - M-1
      - the model's pump deck, driven by sources with 13 ns plate edges, gave about 15% less charge a transfer near 3.0 V than the generator
      - medium
