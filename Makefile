@@ -9,7 +9,8 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
-.PHONY: all sequencer test test-python test-rtl sim layout crossings signoff check clean
+.PHONY: all sequencer test test-python test-rtl sim datasheet datasheet-runs layout crossings \
+        signoff check clean
 
 all: sequencer
 
@@ -48,6 +49,43 @@ sim: sequencer
 	signoff sim $(CONFIG) regulate --corner tt --samples 0
 	$(PYTHON) scripts/plot_rails.py $(SIMDIR)/regulate.dat doc/regulate_tt.png \
 	    --title "regulate at tt, extracted switch array (make sim)"
+
+# ----------------------------------------------------------------------------
+# Datasheet plots from their own bench runs
+# ----------------------------------------------------------------------------
+# Each run is named BENCH.CORNER. signoff empties its --out folder, so the
+# logs are kept beside the run folders. The sub-make holds the runs to two
+# at once whatever -j the caller gives. signoff sim exits 1 when a row is
+# missed (the open recycling ratio), so such a run is kept when it printed
+# its figures and no error; the plot script still checks every waveform.
+
+DATASHEET      := build/datasheet
+DATASHEET_RUNS := load_step.tt startup.tt startup.ss_cold startup.ff_hot regulate.tt recycle.tt \
+                  model.tt
+DATASHEET_LOGS := $(DATASHEET_RUNS:%=$(DATASHEET)/logs/%.log)
+run_folder      = $(DATASHEET)/runs/$(1)/spec/$(basename $(1))/$(subst .,,$(suffix $(1)))
+
+datasheet: datasheet-runs
+	$(PYTHON) scripts/plot_datasheet.py --out doc \
+	    --startup tt=$(call run_folder,startup.tt) \
+	              ss_cold=$(call run_folder,startup.ss_cold) \
+	              ff_hot=$(call run_folder,startup.ff_hot) \
+	    --regulate  $(call run_folder,regulate.tt) \
+	    --recycle   $(call run_folder,recycle.tt) \
+	    --load-step $(call run_folder,load_step.tt) \
+	    --model     $(call run_folder,model.tt)
+
+datasheet-runs: sequencer build/gds/switch_array.gds
+	$(MAKE) -j2 $(DATASHEET_LOGS)
+
+$(DATASHEET)/logs/%.log: build/sequencer.spice build/gds/switch_array.gds $(CONFIG)
+	@mkdir -p $(@D)
+	signoff sim $(CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
+	    --out $(DATASHEET)/runs/$* > $@.part 2>&1 \
+	|| { grep -q '^$(basename $*) $(subst .,,$(suffix $*)): ' $@.part \
+	     && grep -q '^row .*, missed on' $@.part && ! grep -qi 'error' $@.part; } \
+	|| { tail -n 20 $@.part; exit 1; }
+	mv $@.part $@
 
 # ----------------------------------------------------------------------------
 # Block benches at the crossed corners, outside CI
