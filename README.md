@@ -46,12 +46,36 @@ The switch array had zero DRC errors in the KLayout and Magic decks and matched 
 
 The VPP ripple row is a stretch goal. It reached 154.5 mV at tt, where transfers in three cycles running and one more 150 ns later carried VPP from 2.975 V to 3.149 V, and 107 and 89 mV at ss_cold and ff_hot. The recycling row stays open. Its charge budget and three recorded attempts are in `doc/design_notes.md`, and they show that the switch gates alone keep the ratio near 0.80. The model, the sequencer's own sign-off benches and the planted faults are not built yet. Every open row and part is listed in `signoff/pending`. The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
 
-## 3 Use
+## 3 Datasheet plots
+
+`make datasheet` runs the benches of the plots with `signoff sim`, one corner each and no mismatch samples, two at once, into `build/datasheet`. `scripts/plot_datasheet.py` then draws the plots in `doc/` from those run folders. In every transistor run the switch array is the netlist extracted from its layout, and each plot title names the netlist as read from the run's own cells. The whole target took 17.6 CPU-minutes (user plus system) and 9.8 minutes on the shared 8-core machine.
+
+The plots and the runs they are drawn from are listed below.
+
+| Plot | Content | Bench | Corners |
+|---|---|---|---|
+| `doc/startup_corners.png` | VPP and VBB from EN at 50 ns with 50 uA loads, windows shaded | startup | tt, ss_cold, ff_hot |
+| `doc/ripple_tt.png` | both rails in regulation from 0.3 to 1.4 us, with the peak-to-peak figure of the regulate bench | regulate | tt |
+| `doc/load_step.png` | both loads 50 to 0 uA at 1.0 us and back at 2.0 us, transistors against the model | load_step, model | tt |
+| `doc/model_modes.png` | the model's whole scenario with every change of a pin or load marked | model | tt |
+| `doc/recycle_charge.png` | VDRV charge of five cycles with recycling on and five with it off | recycle | tt |
+
+The model keeps its loads off for 2 us (4 to 6 us of its scenario) and the load_step bench for 1 us. The load-step plot therefore shows the model from 4.0 to 5.0 us and from 6.0 to 8.0 us, each stretch shifted onto its transistor step. The load_step bench prints the rail extremes after each step, and the model bench prints the same extremes over its whole stretches. Both are given in the table below.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| highest VPP with the loads off | 3.060 V | 3.028 V |
+| lowest VPP after the loads return | 2.974 V | 2.984 V |
+| most negative VBB with the loads off | -1.052 V | -1.064 V |
+| least negative VBB after the loads return | -0.980 V | -0.986 V |
+
+## 4 Use
 
 | Command | Action |
 |---|---|
 | `make` | synthesise the sequencer onto sky130_fd_sc_hd and write its SPICE netlist |
 | `make sim` | regulate bench at tt, plot of VPP and VBB in `doc/regulate_tt.png` |
+| `make datasheet` | bench runs of the datasheet plots and the plots in `doc/` (section 3) |
 | `make layout` | draw the switch array into `build/gds/switch_array.gds` and its picture `doc/switch_array.png` |
 | `make crossings` | block benches at four crossed corners, outside CI (`doc/design_notes.md`, section 5) |
 | `make check` | the test command: unit tests, the Icarus sequencer bench, and `signoff run` on the switch array and on the generator |
