@@ -10,7 +10,7 @@ CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
 .PHONY: all sequencer flow test test-python test-rtl sim datasheet datasheet-runs layout \
-        crossings signoff check clean
+        crossings signoff tables check clean
 
 all: sequencer
 
@@ -130,3 +130,12 @@ check: test signoff
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------------
+# Datasheet tables from the last sign-off run of the generator
+# ----------------------------------------------------------------------------
+
+SPECDIR := build/signoff/whalepump/spec
+
+tables:
+	$(PYTHON) scripts/datasheet_tables.py $(SPECDIR)/values.csv $(SPECDIR)/model

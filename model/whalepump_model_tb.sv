@@ -76,10 +76,10 @@ module whalepump_model_tb;
     // load steps 50 to 0 uA and back
     i_vpp = 0.0;
     i_vbb = 0.0;
-    #2000;
+    #1000;
     i_vpp = 50e-6;
     i_vbb = 50e-6;
-    #2000;
+    #3000;
 
     // standby with 5 uA loads
     i_vpp = 5e-6;

@@ -152,7 +152,7 @@ def run_model(folder, parameters):
 # Figures
 # -----------------------------------------------------------------------------
 # The model's scenario: start-up at 50 ns with 50 uA, loads off at 4 us and
-# back at 6 us, 5 uA loads from 8 us with standby from 9 to 14 us, recycling
+# back at 5 us, 5 uA loads from 8 us with standby from 9 to 14 us, recycling
 # off from 16 to 17 us, regulation off from 17 to 18 us, EN low from 20 us.
 
 def span_of(data, name, start, stop):
@@ -178,10 +178,10 @@ def model_figures(trace):
         "model_vbb_mean_v": float(np.mean(vbb_regulated)),
         "model_vpp_ripple_mv": 1e3 * float(np.ptp(vpp_regulated)),
         "model_vbb_ripple_mv": 1e3 * float(np.ptp(vbb_regulated)),
-        "model_vpp_unloaded_max_v": float(np.max(span_of(data, "vpp", 4e-6, 6e-6))),
-        "model_vbb_unloaded_min_v": float(np.min(span_of(data, "vbb", 4e-6, 6e-6))),
-        "model_vpp_load_step_min_v": float(np.min(span_of(data, "vpp", 6e-6, 8e-6))),
-        "model_vbb_load_step_max_v": float(np.max(span_of(data, "vbb", 6e-6, 8e-6))),
+        "model_vpp_unloaded_max_v": float(np.max(span_of(data, "vpp", 4e-6, 5e-6))),
+        "model_vbb_unloaded_min_v": float(np.min(span_of(data, "vbb", 4e-6, 5e-6))),
+        "model_vpp_load_step_min_v": float(np.min(span_of(data, "vpp", 5e-6, 8e-6))),
+        "model_vbb_load_step_max_v": float(np.max(span_of(data, "vbb", 5e-6, 8e-6))),
         "model_vpp_standby_min_v": float(np.min(span_of(data, "vpp", 9.5e-6, 14e-6))),
         "model_vbb_standby_max_v": float(np.max(span_of(data, "vbb", 9.5e-6, 14e-6))),
         "model_vpp_reg_off_max_v": float(np.max(span_of(data, "vpp", 17e-6, 18e-6))),

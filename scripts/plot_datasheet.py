@@ -126,10 +126,9 @@ def load_steps(time, load):
 def model_pieces(time, load, span=MODEL_SPAN, load_off=LOAD_OFF, load_on=LOAD_ON):
     """Stretches of the model trace, each with the shift onto the transistor run.
 
-    The model stays unloaded for longer than the transistor bench, so one shift
-    cannot line up both steps. The unloaded stretch is cut to the transistor
-    one and each step gets its own shift. The model trace is sampled once a
-    slot, so a step is placed at the first sample after it.
+    The unloaded stretch is cut to the transistor one, and each step gets its
+    own shift. The model trace is sampled once a slot, so a step is placed at
+    the first sample after it.
     """
     steps = [(when, value) for when, value in load_steps(time, load)
              if span[0] <= when < span[1]]
@@ -142,7 +141,7 @@ def model_pieces(time, load, span=MODEL_SPAN, load_off=LOAD_OFF, load_on=LOAD_ON
         raise PlotError(f"the steps at {off_time:.4g} and {on_time:.4g} s are not "
                         f"full load to zero and back")
     unloaded = load_on - load_off
-    if on_time - off_time < unloaded:
+    if on_time - off_time < unloaded * (1 - 1e-6):
         raise PlotError(f"the model is unloaded for {on_time - off_time:.4g} s, "
                         f"less than the transistor run's {unloaded:.4g} s")
     return [(off_time, off_time + unloaded, load_off - off_time),

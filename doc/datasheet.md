@@ -99,7 +99,36 @@ The switch array is drawn by `layout/switch_array.py` with klayout.db and measur
 
 ## 9 Plots
 
-The plots are made by `scripts/plot_datasheet.py` from the runs of `make datasheet`, each named in its title.
+The plots are made by `scripts/plot_datasheet.py` from the runs of `make datasheet`, which runs each bench with `signoff sim` at one corner with no mismatch samples. Each title names its bench and corner and whether the switch array is extracted. The runs are listed below.
+
+| Plot | Content | Bench | Corners |
+|---|---|---|---|
+| `startup_corners.png` | VPP and VBB from EN at 50 ns with 50 uA loads, windows shaded | startup | tt, ss_cold, ff_hot |
+| `ripple_tt.png` | both rails in regulation from 0.3 to 1.4 us | regulate | tt |
+| `load_step.png` | both loads 50 to 0 uA at 1.0 us and back at 2.0 us, transistors against the model | load_step, model | tt |
+| `model_modes.png` | the model's whole scenario with every change of a pin or load marked | model | tt |
+| `recycle_charge.png` | VDRV charge of five cycles with recycling on and five with it off | recycle | tt |
+
+![Start-up at each corner](startup_corners.png)
+
+![Regulation ripple at tt](ripple_tt.png)
+
+![Load step, transistors and model](load_step.png)
+
+![Model scenario](model_modes.png)
+
+![Recycling charge per cycle](recycle_charge.png)
+
+The load step of the transistors and the model agree within the figures below, both at tt. The model's loads are off from 4 to 5 us of its scenario, and the plot shifts that stretch onto the transistor step.
+
+| Figure | Transistors, load_step | Model |
+|---|---|---|
+| highest VPP with the loads off | 3.060 V | 3.028 V |
+| lowest VPP after the loads return | 2.974 V | 2.983 V |
+| most negative VBB with the loads off | -1.052 V | -1.064 V |
+| least negative VBB after the loads return | -0.980 V | -0.985 V |
+
+After the loads return, the transistor VPP overshoots to about 3.09 V with transfers in consecutive cycles, and the model does not.
 
 ## 10 Sign-off run
 
