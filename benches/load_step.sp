@@ -27,7 +27,9 @@ Ivbb_step  0    vbb  pwl(0 50u 1u 50u 1.01u 0 2u 0 2.01u 50u)
 .control
 set num_threads=1
 save vpp vbb
-option klu bypass=1
+* At the default reltol of 1e-3 the comparator latches resolved the wrong
+* way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
+option klu bypass=1 reltol=3e-4
 tran 3n 3u
 
 * rail extremes after each step

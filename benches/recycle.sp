@@ -68,7 +68,9 @@ Xq_core qmid qmid qmid qmid qpt1 qpt2 qnt1 qnt2 qpw1 qpw2
 .control
 set num_threads=1
 save vpp vbb i(vvdrv) i(vqvh) i(vqvbbg)
-option klu bypass=1
+* At the default reltol of 1e-3 the comparator latches resolved the wrong
+* way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
+option klu bypass=1 reltol=3e-4
 tran 2n 1.6u
 
 * switch-gate charge per cycle over five cycles of the companion

@@ -18,12 +18,14 @@ Rregoff regoff_src reg_off  100
 * Both pumps run their first phase after reset. The presets put the rails
 * just beyond target after it, and apart, so that the run holds one more
 * transfer of each rail with idle stretches between them.
-.ic v(vpp)=2.980 v(vbb)=-0.955 v(xdut.vh)=2.980
+.ic v(vpp)=2.972 v(vbb)=-0.955 v(xdut.vh)=2.972
 
 .control
 set num_threads=1
 save vpp vbb vdd i(vvdd) i(vvdrv) xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out2
-option klu bypass=1
+* At the default reltol of 1e-3 the comparator latches resolved the wrong
+* way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
+option klu bypass=1 reltol=3e-4
 tran 2n 2.2u
 
 let idd = -(i(vvdd) + i(vvdrv))

@@ -22,7 +22,9 @@ Rregoff regoff_src reg_off  100
 set num_threads=1
 save vpp vbb vdd vdrv xdut.vh
 save xdut.pt1 xdut.pt2 xdut.pw1 xdut.pw2 xdut.nt1 xdut.nt2 xdut.pb1 xdut.pb2 xdut.nb1 xdut.nb2
-option klu bypass=1
+* At the default reltol of 1e-3 the comparator latches resolved the wrong
+* way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
+option klu bypass=1 reltol=3e-4
 tran 3n 2.4u
 
 set wr_singlescale

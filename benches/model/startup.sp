@@ -21,7 +21,9 @@ Rregoff regoff_src reg_off  100
 .control
 set num_threads=1
 save vpp vbb
-option klu bypass=1
+* At the default reltol of 1e-3 the comparator latches resolved the wrong
+* way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
+option klu bypass=1 reltol=3e-4
 tran 3n 1.6u
 set wr_singlescale
 set wr_vecnames

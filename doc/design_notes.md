@@ -16,7 +16,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | comparator_n | 30 mV offset | VREF kickback through its 1 kohm source | 5 pF MIM on INN inside the cell |
 | comparators | offset sigma near 8 to 9 mV | reset overlap and low input-pair gain | delayed weak tail, sigma 3.9 and 4.3 mV |
 | sign-off configuration | vpp_mean, vbb_mean and the start-up rows gave no value at ss_cold and ff_hot | the generated sequencer had only its `netlist` key, and a nominal run away from tt looks for its schematic | `schematic = "build/sequencer.spice"` beside it |
-| top level | with `abstol=1e-10 chgtol=1e-13` added to KLU, VPP climbed to 3.25 V in regulate at tt while VBB still regulated | the looser tolerances upset the VPP loop; the cause was not traced further | top-level decks keep the default tolerances and add only `klu` and `bypass=1`, whose figures agree with the default solver (VPP 3.013 V and 242.4 uA against 3.014 V and 242.4 uA) |
+| top level | with `abstol=1e-10 chgtol=1e-13` added to KLU, VPP climbed to 3.25 V in regulate at tt while VBB still regulated | the looser tolerances upset the VPP loop; the cause was not traced then, and the row on comparator decisions below is the likely one | top-level decks kept the default tolerances and added only `klu` and `bypass=1`, until the row below |
 | standby bench | no figure: a 14 us run held only 5 VPP transfers where 6 were needed, and cost about 20 CPU-minutes | with 5 uA loads each rail transfers only every 2.2 us | charge balance over one clear transfer of each rail in a 2.2 us run (section 3) |
 | recycle bench | ratio 0.981 from 5-cycle windows against 0.931 from 10-cycle windows | the rails drift from their preset for about 1.5 us after start, and the windows counted the charge stored on them | rails preset to the free-running levels with recycling (3.457 V, -1.685 V) and the charge left on each rail taken out of its window; 13.83 pC a cycle with recycling, equal to the last cycles of a 2.5 us run with recycling on throughout |
 | startup at ss_cold | VPP peaks at 1.51 V at 0.5 us, then sags to 1.09 V by 2.4 us and never enters its window | the same run with VH saved shows VH falling from 1.61 V to 0.70 V as VPP passes about 1.2 V: the VDD-side selector PMOS (gate at VPP) is off once VPP is within a threshold of VDD, and the VPP-side one waits for VPP a threshold above VDD, so the shifters drain the reservoir | selector with a threshold-matched comparator (row above); VPP settles in 0.61 us at ss_cold and VH stays within 0.09 V of the higher input |
@@ -31,6 +31,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | recycle, narrower-switch attempt | ratio 1.004, with 6.52 pC a cycle with recycling and 6.49 pC without | the attempt ran the switch array from its schematic, and the estimated plate loads had already left the top netlist, so nothing was left to recycle | rerun with the estimated plate loads restored in the attempt's copy (0.878, section 4) |
 | switch_array layout | two 4 um fingers for each well follower gave 18 via 1 enclosure errors in the KLayout deck and 32 in Magic | the shared strap code places its end vias beyond the metal 1 stripe at that width | one 8 um finger, zero errors |
 | level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
+| regulate at tt | VPP climbed in bursts to 3.149 V and its ripple reached 154.5 mV, with the comparator reporting VPP below target at 17, 32 and 41 mV of overdrive at its inputs in 3 of 26 decisions | the comparator's internal nodes, saved in a rerun, showed its latch resolving the wrong way with the step-to-step ringing of the trapezoidal rule at the default reltol of 1e-3; the comparator block benches, at reltol 1e-4, decide correctly | top-level decks run at reltol 3e-4: every decision right, ripple 84.7 mV, mean VPP 3.016 V, about 25% more CPU time; 1e-4 gave the same figures at 1.9 times the time; the standby preset moved to 2.972 V to keep its transfers apart |
 | model bench, pump characterisation | at tt the switch array driven by 100 ohm pulse sources with 13 ns plate edges delivered 19.9 pC a transfer into 2.8 V and 8.6 pC into 3.2 V, about 15% less near 3.0 V than a transfer of the generator's start-up | the generator's plate drivers switch a bottom plate in about 1 ns, and the slow source edges lose charge | the pump deck drives the switch array through the real plate drivers and level shifters; 23.5 and 11.6 pC, and the model's VPP settling agrees with the transistors within 1.3% at the three corners |
 
 ## 2 Top-level benches
