@@ -64,7 +64,7 @@ The model bench takes these parameters at each corner from block runs of the sam
 <!-- model table: begin, written by scripts/datasheet_tables.py -->
 <!-- model table: end -->
 
-The model predicts VPP settling within the 15% of the specification at every corner. Its regulation figures agree less well. In the transistor runs VPP regulates about 20 mV higher and its ripple is about twice the model's at tt, because transfers follow one another with VPP already above the comparator's trip level. The cause was not traced, so the model's ripple and load-step figures are estimates and not bounds.
+The model predicts VPP settling within the 15% of the specification at every corner. Its regulation figures are close as well. At tt it gives a mean VPP of 3.022 V and a VPP ripple of 77.7 mV, against 3.016 V and 84.7 mV in the regulate bench on transistors (single runs at tt with the benches of section 10).
 
 ## 6 Modes
 
