@@ -119,16 +119,14 @@ The plots are made by `scripts/plot_datasheet.py` from the runs of `make datashe
 
 ![Recycling charge per cycle](recycle_charge.png)
 
-The load step of the transistors and the model agree within the figures below, both at tt. The model's loads are off from 4 to 5 us of its scenario, and the plot shifts that stretch onto the transistor step.
+The load steps of the transistors and of the model are compared below, both at tt, from the runs of `make datasheet`. The model's loads are off from 4 to 5 us of its scenario, and the plot shifts that stretch onto the transistor step.
 
 | Figure | Transistors, load_step | Model |
 |---|---|---|
-| highest VPP with the loads off | 3.060 V | 3.028 V |
+| highest VPP with the loads off | 3.059 V | 3.028 V |
 | lowest VPP after the loads return | 2.974 V | 2.983 V |
 | most negative VBB with the loads off | -1.052 V | -1.064 V |
-| least negative VBB after the loads return | -0.980 V | -0.985 V |
-
-After the loads return, the transistor VPP overshoots to about 3.09 V with transfers in consecutive cycles, and the model does not.
+| least negative VBB after the loads return | -0.976 V | -0.985 V |
 
 ## 10 Sign-off run
 
