@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, and R rows from the review of the first whole circuit. Figures are from ``.ci/run`` in a clean clone on 2026-12-22 (SIGNOFF OPEN for the generator, SIGNOFF PASS for the switch array), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the review of the first whole circuit, and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit 8be72b3 in a clean clone on 2026-12-22 (SIGNOFF OPEN for the generator, SIGNOFF PASS for the switch array), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - switch-gate charge pushes the recycling ratio near 0.8
      - high
      - switches sized for settling; no gate sharing; break-before-make shifters sized for the real switch loads
-     - recycle at tt: ratio 0.849, switch-gate charge 5.51 pC a cycle (3.30 pC from VH, 2.21 pC from VBB) (open, see DR-12)
+     - recycle at tt: ratio 0.850, switch-gate charge 5.47 pC a cycle (3.32 pC from VH, 2.16 pC from VBB) (open, see DR-12)
    * - DR-3
      - recycling switch closes while drivers drive
      - high
@@ -30,37 +30,37 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - comparator_p loses its decision at reset
      - high
      - NOR latch, decision registered at mid dead slot
-     - comparator_p_block, row cmp_p_hold: hold_ok = 1 at every corner and at the four crossed corners; regulate at ff_hot: mean VBB -1.025 V
+     - comparator_p_block, row cmp_p_hold: hold_ok = 1 at every corner and at the four crossed corners; regulate at ff_hot: mean VBB -1.019 V
    * - DR-5
      - top plates overshoot their rails
      - medium
      - slew-limited plates, switches close at the plate edge, switched VPP n-wells with a follower on each top plate
-     - regulate: lowest VBB top plate -0.129, -0.096 and -0.147 V from VBB; VPP top plate 0.069, 0.041 and 0.111 V over its well. startup: VPP top plate 0.233, 0.224 and 0.267 V over its well
+     - regulate: lowest VBB top plate -0.123, -0.094 and -0.146 V from VBB; VPP top plate 0.079, 0.040 and 0.122 V over its well. startup: VPP top plate 0.241, 0.231 and 0.278 V over its well
    * - DR-6
      - top plates pushed below ground or VBB at start-up
      - medium
      - recycling armed per pump after its rail first reaches target; VPP precharged to VDD; VBB drivers sized to their capacitors
-     - startup: lowest VPP top plate 0.719, 0.460 and 0.768 V; lowest VBB top plate -0.253, -0.295 and -0.268 V from VBB
+     - startup: lowest VPP top plate 0.724, 0.492 and 0.775 V; lowest VBB top plate -0.235, -0.299 and -0.264 V from VBB
    * - DR-7
      - disable pulls a VBB plate below VBB
      - medium
      - park state with VBB bottoms high
-     - startup after EN falls: lowest VBB top plate -0.055, +0.181 and -0.048 V from VBB
+     - startup after EN falls: lowest VBB top plate -0.046, +0.171 and -0.047 V from VBB
    * - DR-8
      - CI budget
      - medium
      - KLU with bypass, regulate over 1.4 us with preset rails, start-up over 2.4 us, standby by charge balance, 3 ns step limit in regulate and startup
-     - whole ``.ci/run``: 51.5 CPU-minutes (user plus system), 7.9 minutes on 8 cores; regulate 89 to 123 s a run, startup 152 to 203 s (157 s at tt), from the run folders
+     - whole ``.ci/run``: 119.4 CPU-minutes (user plus system), 26.9 minutes on 8 cores, with the model bench, its planted fault and the top-level decks at reltol 3e-4 (S-1); a single regulate run at tt took 95 s at the default reltol and 120 s at 3e-4
    * - DR-9
      - standby figure depends on its window
      - medium
      - charge balance over one clear transfer of each rail
-     - standby at tt: 31.2 uA, with 9.1 uA idle and the rails transferring at 427 and 413 kHz
+     - standby at tt: 30.4 uA, with 8.9 uA idle and the rails transferring at 394 and 413 kHz
    * - DR-10
      - divider mismatch at minimum width
      - low
      - res_xhigh_po at 1.41 um
-     - regulate with 6 mismatch samples at every corner: VPP 2.907 to 3.155 V, VBB -1.078 to -0.948 V over 21 runs
+     - regulate with 6 mismatch samples at every corner: VPP 2.961 to 3.088 V, VBB -1.064 to -0.958 V over 18 sampled runs
    * - DR-11
      - a charge switch driven from the opposite top plate stays on into the dead slot and pins its plate to VDD while recycling lifts the bottom plate
      - high
@@ -70,12 +70,12 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the remaining remedies leave the recycling ratio above 0.75
      - high
      - budget per cycle and three recorded attempts in the design notes
-     - recycle at tt: 0.849 (attempt 1, kept), 0.840 (two-step VH drive, outside the 1.8 V rating), 0.878 (switches 30% narrower, no gain); the switch gates alone bound the ratio at 0.80 (open)
+     - recycle at tt: 0.849 (attempt 1, kept, 0.850 with the decks at reltol 3e-4), 0.840 (two-step VH drive, outside the 1.8 V rating), 0.878 (switches 30% narrower, no gain); the switch gates alone bound the ratio at 0.80 (open)
    * - DR-13
      - VH collapses between the selector's two conducting regions and VPP stalls
      - high
      - a comparator of VPP against VDD, with its gate one matched threshold below VDD, switches the selector at VPP = VDD
-     - row vh_margin_startup: VH at most 0.085, 0.088 and 0.088 V under the higher of VDD and VPP through start-up; boost_supply_sweep at ss_cold: hand-over at 1.715 V (1.7 V) and 1.914 V (1.9 V)
+     - row vh_margin_startup: VH at most 0.085, 0.089 and 0.090 V under the higher of VDD and VPP through start-up; boost_supply_sweep at ss_cold: hand-over at 1.715 V (1.7 V) and 1.914 V (1.9 V)
    * - SR-1
      - sharing charge between antiphase gates leaves both output switches of a pump half on while recycling moves the top plates
      - high
@@ -100,27 +100,27 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - floating bottom plates kicked beyond their rails in the dead slot
      - medium
      - drivers hold through the first half of the dead slot and float only while recycling; VPP precharge; well followers
-     - rows bottom_plate_*: regulate -0.028 to +0.039 V, startup -0.134 to +0.241 V, park -0.019 to +0.162 V beyond VSS and VDRV; the first cut gave -0.25 and +2.0 V in regulate and -0.61 V in startup
+     - rows bottom_plate_*: regulate -0.030 to +0.038 V, startup -0.142 to +0.251 V, park -0.019 to +0.174 V beyond VSS and VDRV; the first cut gave -0.25 and +2.0 V in regulate and -0.61 V in startup
    * - R-3
      - recycling ratio 0.93 against 0.75
      - high
      - charge budget and three attempts (DR-12)
-     - recycle at tt: 0.849 (open)
+     - recycle at tt: 0.850 (open)
    * - R-4
      - CPU time of the whole check
      - high
      - KLU, shorter runs, 3 ns step limit in regulate and startup
-     - whole ``.ci/run`` 51.5 CPU-minutes; regulate at tt 99 s and startup at tt 157 s of wall time for one single-threaded run
+     - whole ``.ci/run`` 119.4 CPU-minutes (DR-8)
    * - R-5
      - standby bench gives no figure
      - medium
      - charge balance over one clear transfer of each rail
-     - standby at tt: 31.2 uA
+     - standby at tt: 30.4 uA
    * - R-6
      - corner rows never ran
      - high
      - the sequencer's ``[[cell]]`` has both ``netlist`` and ``schematic``
-     - every row at tt, ss_cold and ff_hot in ``.ci/run``: 31 of 38 rows met, the 7 others are pending
+     - every row at tt, ss_cold and ff_hot in ``.ci/run``: 37 of 38 rows met, recycle_ratio pending
    * - L-1
      - the first synchroniser stage of EN drives the asynchronous resets of the eight top-plate switch registers, so an EN edge close to the slot clock can release them from a metastable node
      - low
@@ -140,4 +140,9 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the model's pump deck, driven by sources with 13 ns plate edges, gave about 15% less charge a transfer near 3.0 V than the generator
      - medium
      - the deck drives the switch array through the real plate drivers and level shifters
-     - ``model`` at every corner: VPP settling error within the 15% of row model_settle (figures in the datasheet)
+     - ``model``, row model_settle: VPP settling error 0.48, 1.25 and 0.02%
+   * - S-1
+     - the comparators decided wrongly in 3 of 26 decisions of regulate at tt, at up to 41 mV of overdrive, and VPP climbed in bursts to 3.149 V (ripple 154.5 mV)
+     - medium
+     - the saved latch nodes showed the trapezoidal rule ringing at the default reltol of 1e-3; every top-level deck now runs at reltol 3e-4, while the comparator block benches already ran at 1e-4
+     - regulate, row vpp_ripple (stretch): 84.7, 56.1 and 88.6 mV; mean VPP 3.016, 3.010 and 3.027 V

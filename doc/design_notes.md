@@ -62,7 +62,7 @@ The recycling row compares the charge that VDRV pays per 100 ns cycle with recyc
 
 Recycling saves 1.80 pC of the 4.46 pC of plate charge, 40% where an ideal short would save half. With no switch-gate charge at all the ratio would be 3.73 / 5.37 = 0.69, so the row needs the gate charge under 1.19 pC a cycle. The switch gates and their 20 fF of wire alone take 0.44, 0.37, 0.27 and 0.28 pC a cycle for each charge, VPP output, ground and VBB output gate (level_shift_charge at tt), 2.72 pC for all eight. A perfect shifter thus still leaves the ratio at 6.45 / 8.09 = 0.80, and a two-step drive that recovers half of every gate's charge at 0.76. The row therefore stays open with its best figure.
 
-The attempts are listed below, each from a recycle run at tt.
+The attempts are listed below, each from a recycle run at tt at the default reltol. With the top-level decks at reltol 3e-4 (section 1), attempt 1 gives 9.26 and 10.89 pC and a ratio of 0.850 in the run of section 6.
 
 | Attempt | Change | Core | Gate charge VH / VBB (pC) | With / without (pC) | Ratio |
 |---|---|---|---|---|---|
@@ -90,17 +90,21 @@ Attempt 2 is not kept, because its timer node puts 2.30 V across a 1.8 V device 
 
 ## 6 CPU time
 
-The time of each run is listed below, read from the run folders of `.ci/run` in a clean clone on 2026-12-22, as wall time of each single-threaded ngspice run on 8 cores.
+The time of each run is listed below, read from the run folders of `.ci/run` at commit 8be72b3 in a clean clone on 2026-12-22. Each figure is the wall time of one single-threaded run on 8 cores, which the runs of `make datasheet` shared for the first 20 minutes, so the figures run high. Alone, one regulate run at tt took 120 s, and 95 s at the default reltol.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| regulate, 1.4 us | 21 | 89 to 123 s (99 s at tt) |
-| startup, 2.4 us | 3 | 152 to 203 s (157 s at tt) |
-| standby, 2.2 us | 1 | 97 s |
-| recycle, 1.6 us with its gate-charge companion | 1 | 151 s |
+| regulate, 1.4 us | 21 | 187 to 270 s |
+| startup, 2.4 us | 3 | 319 to 393 s |
+| standby, 2.2 us | 1 | 208 s |
+| recycle, 1.6 us with its gate-charge companion | 1 | 322 s |
+| model: five block decks, the model and a 1.6 us start-up | 3 | 300 to 347 s |
+| sequencer_flow | 1 | 121 s |
+| sequencer_sim | 1 | 9 s |
 | block benches | 15 | a few seconds each |
+| planted faults, rerunning their rows at every corner | 3 | 566 s in all |
 
-That `.ci/run` took 50.9 CPU-minutes of user time and 0.6 of system time (51.5 in all) and 7.9 minutes on 8 cores, and it includes the switch array's DRC, LVS, extraction and pump bench. Two later clean-clone runs of the same circuits, after changes to the docs, tests and comments only, gave the same figure on every row in 52.5 and 59.6 CPU-minutes. The first whole check had taken 240 CPU-minutes.
+That `.ci/run` took 118.3 CPU-minutes of user time and 1.1 of system time (119.4 in all) and 26.9 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. The run before the model, the sequencer benches, the faults and the tighter reltol took 51.5 CPU-minutes, and the first whole check 240.
 
 The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. That is about 55 fF for each 25 um unit, which may be Magic counting the MIM area a second time; it was not traced. The simulated flying capacitors are therefore about 5% larger than drawn.
 
