@@ -62,6 +62,11 @@ module whalepump_model_tb;
   // Scenario
   // --------------------------------------------------------------------------
 
+  task automatic set_loads(input real current);
+    i_vpp = current;
+    i_vbb = current;
+  endtask
+
   initial begin
     void'($value$plusargs("vdd=%g", vdd));
     void'($value$plusargs("vref=%g", vref));
@@ -74,22 +79,18 @@ module whalepump_model_tb;
     #3950;
 
     // load steps 50 to 0 uA and back
-    i_vpp = 0.0;
-    i_vbb = 0.0;
+    set_loads(0.0);
     #1000;
-    i_vpp = 50e-6;
-    i_vbb = 50e-6;
+    set_loads(50e-6);
     #3000;
 
     // standby with 5 uA loads
-    i_vpp = 5e-6;
-    i_vbb = 5e-6;
+    set_loads(5e-6);
     #1000;
     stby = 1'b1;
     #5000;
     stby = 1'b0;
-    i_vpp = 50e-6;
-    i_vbb = 50e-6;
+    set_loads(50e-6);
     #2000;
 
     // recycling off, then regulation off

@@ -32,55 +32,11 @@ module sequencer_reset_tb;
 
   logic [21:0] outputs, outputs_cold;
 
-  whalepump_model dut (
-    .clk      (clk),
-    .en       (en),
-    .stby     (stby),
-    .rec_en   (rec_en),
-    .reg_off  (reg_off),
-    .vdd      (vdd),
-    .vref     (vref),
-    .i_vpp    (i_vpp),
-    .i_vbb    (i_vbb),
-    .vpp      (),
-    .vbb      (),
-    .vpp_high (outputs[21]),
-    .vbb_low  (outputs[20]),
-    .cmp_clk  (outputs[19]),
-    .p_up1    (outputs[18]), .p_dn1  (outputs[17]), .p_up2  (outputs[16]), .p_dn2  (outputs[15]),
-    .p_chg1   (outputs[14]), .p_chg2 (outputs[13]), .p_off1 (outputs[12]), .p_off2 (outputs[11]),
-    .p_rec    (outputs[10]), .p_lock (outputs[9]),
-    .n_up1    (outputs[8]),  .n_dn1  (outputs[7]),  .n_up2  (outputs[6]),  .n_dn2  (outputs[5]),
-    .n_gnd1   (outputs[4]),  .n_gnd2 (outputs[3]),  .n_out1 (outputs[2]),  .n_out2 (outputs[1]),
-    .n_rec    (outputs[0])
-  );
+  model_outputs dut  (.clk (clk), .en (en), .stby (stby), .rec_en (rec_en), .reg_off (reg_off),
+                      .vdd (vdd), .vref (vref), .i_vpp (i_vpp), .i_vbb (i_vbb), .outputs (outputs));
 
-  whalepump_model cold (
-    .clk      (clk),
-    .en       (en_cold),
-    .stby     (stby),
-    .rec_en   (rec_en),
-    .reg_off  (reg_off),
-    .vdd      (vdd),
-    .vref     (vref),
-    .i_vpp    (i_vpp),
-    .i_vbb    (i_vbb),
-    .vpp      (),
-    .vbb      (),
-    .vpp_high (outputs_cold[21]),
-    .vbb_low  (outputs_cold[20]),
-    .cmp_clk  (outputs_cold[19]),
-    .p_up1    (outputs_cold[18]), .p_dn1  (outputs_cold[17]),
-    .p_up2    (outputs_cold[16]), .p_dn2  (outputs_cold[15]),
-    .p_chg1   (outputs_cold[14]), .p_chg2 (outputs_cold[13]),
-    .p_off1   (outputs_cold[12]), .p_off2 (outputs_cold[11]),
-    .p_rec    (outputs_cold[10]), .p_lock (outputs_cold[9]),
-    .n_up1    (outputs_cold[8]),  .n_dn1  (outputs_cold[7]),
-    .n_up2    (outputs_cold[6]),  .n_dn2  (outputs_cold[5]),
-    .n_gnd1   (outputs_cold[4]),  .n_gnd2 (outputs_cold[3]),
-    .n_out1   (outputs_cold[2]),  .n_out2 (outputs_cold[1]),
-    .n_rec    (outputs_cold[0])
-  );
+  model_outputs cold (.clk (clk), .en (en_cold), .stby (stby), .rec_en (rec_en), .reg_off (reg_off),
+                      .vdd (vdd), .vref (vref), .i_vpp (i_vpp), .i_vbb (i_vbb), .outputs (outputs_cold));
 
   function automatic string output_name(input int bit_index);
     string names [22] = '{"vpp_high", "vbb_low", "cmp_clk", "p_up1", "p_dn1", "p_up2",
@@ -207,5 +163,47 @@ module sequencer_reset_tb;
     $display("reset_unknowns = %0d", reset_unknowns);
     $finish;
   end
+
+endmodule
+
+// ============================================================================
+// Model with its logic outputs in one word
+// ============================================================================
+
+module model_outputs (
+  input  logic        clk,
+  input  logic        en,
+  input  logic        stby,
+  input  logic        rec_en,
+  input  logic        reg_off,
+  input  real         vdd,
+  input  real         vref,
+  input  real         i_vpp,
+  input  real         i_vbb,
+  output logic [21:0] outputs
+);
+
+  whalepump_model model (
+    .clk      (clk),
+    .en       (en),
+    .stby     (stby),
+    .rec_en   (rec_en),
+    .reg_off  (reg_off),
+    .vdd      (vdd),
+    .vref     (vref),
+    .i_vpp    (i_vpp),
+    .i_vbb    (i_vbb),
+    .vpp      (),
+    .vbb      (),
+    .vpp_high (outputs[21]),
+    .vbb_low  (outputs[20]),
+    .cmp_clk  (outputs[19]),
+    .p_up1    (outputs[18]), .p_dn1  (outputs[17]), .p_up2  (outputs[16]), .p_dn2  (outputs[15]),
+    .p_chg1   (outputs[14]), .p_chg2 (outputs[13]), .p_off1 (outputs[12]), .p_off2 (outputs[11]),
+    .p_rec    (outputs[10]), .p_lock (outputs[9]),
+    .n_up1    (outputs[8]),  .n_dn1  (outputs[7]),  .n_up2  (outputs[6]),  .n_dn2  (outputs[5]),
+    .n_gnd1   (outputs[4]),  .n_gnd2 (outputs[3]),  .n_out1 (outputs[2]),  .n_out2 (outputs[1]),
+    .n_rec    (outputs[0])
+  );
 
 endmodule
