@@ -110,13 +110,13 @@ The extracted netlist carries about 1.45 pF between each VPP top plate and its b
 
 ## 7 Planted faults
 
-Each planted fault is a patch in `tests/faults/`, applied by `signoff run` to a copy of the project, and must make a row or check fail that passes without it. The table gives each fault and what caught it in single runs outside the sign-off, before the faults were first run by `signoff run`.
+Each planted fault is a patch in `tests/faults/`, applied by `signoff run` to a copy of the project, and must make a row or check fail that passes without it. The table gives each fault, what caught it in single runs outside the sign-off, and what caught it in the run of section 6.
 
-| Fault | Slip | Aimed at | Single run |
-|---|---|---|---|
-| swapped_comparator_input | gates of the comparator_n input pair swapped | row cmp_n_hold (comparator_n_block) | hold_ok 0 at tt, against 1 without it |
-| charge_shifter_supply | the level shifter of one VPP charge switch supplied from VDD instead of VH in the top netlist | row model_settle (model) | VPP settling error 17.3% at tt and 29.6% at ss_cold, against 0.5% and 1.3% |
-| swapped_gate_lines | gate names of the second VBB switch pair given in the wrong order in the layout script | LVS of the switch array | caught by `signoff run signoff/switch_array.toml --only faults`, LVS reports XMG21 and XMN21 wired differently |
-| skipped_dead_slot | negation of cmp_clk lost in the sequencer's dead-slot condition | row logic_bench (sequencer_sim) | 660,785 failures, against 0 |
+| Fault | Slip | Aimed at | Single run | Run of section 6 |
+|---|---|---|---|---|
+| swapped_comparator_input | gates of the comparator_n input pair swapped | row cmp_n_hold (comparator_n_block) | hold_ok 0 at tt, against 1 without it | caught, hold_ok 0 at every corner |
+| charge_shifter_supply | the level shifter of one VPP charge switch supplied from VDD instead of VH in the top netlist | row model_settle (model) | VPP settling error 17.3% at tt and 29.6% at ss_cold, against 0.5% and 1.3% | caught, 29.6% at ss_cold (11.0% at ff_hot) |
+| swapped_gate_lines | gate names of the second VBB switch pair given in the wrong order in the layout script | LVS of the switch array | LVS reports XMG21 and XMN21 wired differently | caught by LVS |
+| skipped_dead_slot | negation of cmp_clk lost in the sequencer's dead-slot condition | row logic_bench (sequencer_sim) | 660,785 failures, against 0 | caught, 660,785 failures |
 
 The model fault works because the model's pump deck instantiates its own shifters on VH, so only the top netlist carries the slip. The comparator benches find the trip on the first output edge either way, so that an inverted comparator still yields a trip point and fails its hold check instead of voiding the run.
