@@ -26,7 +26,7 @@ The pins of the top cell `whalepump` are listed below.
 | REC_EN | input | VDD logic | high enables charge recycling |
 | REG_OFF | input | VDD logic | test, high runs every phase regardless of the comparators |
 
-STBY, REC_EN and REG_OFF are static pins. They must change clear of the rising CLK edge, as the timing constraints of the sequencer assume (5 ns after it at most), because STBY is sampled by a single register that feeds the clock gates. EN may change at any time.
+STBY, REC_EN and REG_OFF are static pins. They must be driven in step with CLK and settle within 5 ns of a rising edge, as the timing constraints of the sequencer assume, because STBY is sampled by a single register that feeds the clock gates. EN may change at any time, since a synchroniser releases the reset.
 
 ## 3 Operating conditions
 
@@ -134,7 +134,7 @@ The model bench takes these parameters at each corner from block runs of the sam
 | VBB 2 us after EN falls, 50 uA | V | -0.5168 | -0.5208 | -0.5515 |
 <!-- model table: end -->
 
-The model predicts VPP settling within the 15% of the specification at every corner. Its regulation figures are close as well. At tt it gives a mean VPP of 3.022 V and a VPP ripple of 77.7 mV, against 3.016 V and 84.7 mV on transistors in the regulate bench of the same run.
+The model predicts VPP settling within the 15% of the specification at every corner, and VBB settling, which no row holds, within 10%. Its regulation figures are close as well. At tt it gives a mean VPP of 3.022 V and a VPP ripple of 77.7 mV, against 3.016 V and 84.7 mV on transistors in the regulate bench of the same run.
 
 ## 6 Modes
 
