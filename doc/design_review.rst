@@ -50,7 +50,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - CI budget
      - medium
      - KLU with bypass, regulate over 1.4 us with preset rails, start-up over 2.4 us, standby by charge balance, 3 ns step limit in regulate and startup
-     - whole ``.ci/run``: 119.4 CPU-minutes (user plus system), 26.9 minutes on 8 cores, with the model bench, its planted fault and the top-level decks at reltol 3e-4 (S-1); a single regulate run at tt took 95 s at the default reltol and 120 s at 3e-4
+     - whole ``.ci/run``: 119.4 CPU-minutes (user plus system), 26.9 minutes on 8 cores shared with other runs (117.3 CPU-minutes and 24.3 minutes alone, at commit d0de898), with the model bench, its planted fault and the top-level decks at reltol 3e-4 (S-1); a single regulate run at tt took 95 s at the default reltol and 120 s at 3e-4
    * - DR-9
      - standby figure depends on its window
      - medium

@@ -104,7 +104,7 @@ The time of each run is listed below, read from the run folders of `.ci/run` at 
 | block benches | 15 | a few seconds each |
 | planted faults, rerunning their rows at every corner | 3 | 566 s in all |
 
-That `.ci/run` took 118.3 CPU-minutes of user time and 1.1 of system time (119.4 in all) and 26.9 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. The run before the model, the sequencer benches, the faults and the tighter reltol took 51.5 CPU-minutes, and the first whole check 240.
+That `.ci/run` took 118.3 CPU-minutes of user time and 1.1 of system time (119.4 in all) and 26.9 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. A second clean-clone run at commit d0de898, after changes to the docs and to the testbenches' structure only, gave the same value on every row in 117.3 CPU-minutes (116.2 user, 1.0 system) and 24.3 minutes, alone on the machine. The run before the model, the sequencer benches, the faults and the tighter reltol took 51.5 CPU-minutes, and the first whole check 240.
 
 The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. That is about 55 fF for each 25 um unit, which may be Magic counting the MIM area a second time; it was not traced. The simulated flying capacitors are therefore about 5% larger than drawn.
 
