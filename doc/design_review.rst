@@ -144,5 +144,5 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
    * - S-1
      - the comparators decided wrongly in 3 of 26 decisions of regulate at tt, at up to 41 mV of overdrive, and VPP climbed in bursts to 3.149 V (ripple 154.5 mV)
      - medium
-     - the saved latch nodes showed the trapezoidal rule ringing at the default reltol of 1e-3; every top-level deck now runs at reltol 3e-4, while the comparator block benches already ran at 1e-4
+     - the saved latch nodes showed the latch resolving amid step-to-step ringing at the default reltol of 1e-3, and the gear method at that reltol still erred once; every top-level deck now runs at reltol 3e-4, while the comparator block benches already ran at 1e-4
      - regulate, row vpp_ripple (stretch): 84.7, 56.1 and 88.6 mV; mean VPP 3.016, 3.010 and 3.027 V

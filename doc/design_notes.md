@@ -31,7 +31,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | recycle, narrower-switch attempt | ratio 1.004, with 6.52 pC a cycle with recycling and 6.49 pC without | the attempt ran the switch array from its schematic, and the estimated plate loads had already left the top netlist, so nothing was left to recycle | rerun with the estimated plate loads restored in the attempt's copy (0.878, section 4) |
 | switch_array layout | two 4 um fingers for each well follower gave 18 via 1 enclosure errors in the KLayout deck and 32 in Magic | the shared strap code places its end vias beyond the metal 1 stripe at that width | one 8 um finger, zero errors |
 | level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
-| regulate at tt | VPP climbed in bursts to 3.149 V and its ripple reached 154.5 mV, with the comparator reporting VPP below target at 17, 32 and 41 mV of overdrive at its inputs in 3 of 26 decisions | the comparator's internal nodes, saved in a rerun, showed its latch resolving the wrong way with the step-to-step ringing of the trapezoidal rule at the default reltol of 1e-3; the comparator block benches, at reltol 1e-4, decide correctly | top-level decks run at reltol 3e-4: every decision right, ripple 84.7 mV, mean VPP 3.016 V, about 25% more CPU time; 1e-4 gave the same figures at 1.9 times the time; the standby preset moved to 2.972 V to keep its transfers apart |
+| regulate at tt | VPP climbed in bursts to 3.149 V and its ripple reached 154.5 mV, with the comparator reporting VPP below target at 17, 32 and 41 mV of overdrive at its inputs in 3 of 26 decisions | the comparator's internal nodes, saved in a rerun, showed its latch resolving the wrong way amid step-to-step ringing of the trapezoidal rule at the default reltol of 1e-3; the gear method at that reltol still erred once in 26, so the step control, not the method, was at fault; the comparator block benches, at reltol 1e-4, decide correctly | top-level decks run at reltol 3e-4: every decision right, ripple 84.7 mV, mean VPP 3.016 V, about 25% more CPU time; 1e-4 gave the same figures at 1.9 times the time; the standby preset moved to 2.972 V to keep its transfers apart |
 | model bench, pump characterisation | at tt the switch array driven by 100 ohm pulse sources with 13 ns plate edges delivered 19.9 pC a transfer into 2.8 V and 8.6 pC into 3.2 V, about 15% less near 3.0 V than a transfer of the generator's start-up | the generator's plate drivers switch a bottom plate in about 1 ns, and the slow source edges lose charge | the pump deck drives the switch array through the real plate drivers and level shifters; 23.5 and 11.6 pC, and the model's VPP settling agrees with the transistors within 1.3% at the three corners |
 
 ## 2 Top-level benches
