@@ -9,10 +9,24 @@ HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
-.PHONY: all sequencer flow test test-python test-rtl sim datasheet datasheet-runs layout \
-        crossings signoff tables check clean
+.PHONY: all setup sequencer flow test test-python test-rtl sim datasheet datasheet-runs \
+        layout crossings signoff tables check clean
 
-all: sequencer
+all: sequencer build/gds/switch_array.gds
+
+# ----------------------------------------------------------------------------
+# Set-up: the Python packages that the scripts import
+# ----------------------------------------------------------------------------
+# The layout scripts run under PYTHON_EXE where it has the klayout module,
+# and under PYTHON otherwise, after klayout is installed there.
+
+PYTHON_EXE ?= $(PYTHON)
+LAYOUT_PY  := $(shell $(PYTHON_EXE) -c "import klayout.db" 2>/dev/null && echo $(PYTHON_EXE) || echo $(PYTHON))
+PIP        := $(PYTHON) -m pip install -q --disable-pip-version-check
+
+setup:
+	@$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || $(PIP) numpy matplotlib pytest
+	@$(LAYOUT_PY) -c "import klayout.db" 2>/dev/null || $(PIP) klayout
 
 # ----------------------------------------------------------------------------
 # Sequencer: RTL to kit cells to a SPICE netlist
@@ -40,7 +54,7 @@ flow:
 
 test: test-python test-rtl
 
-test-python:
+test-python: | setup
 	$(PYTHON) -m pytest -q tests
 
 test-rtl:
@@ -54,7 +68,7 @@ test-rtl:
 # Main simulation: regulation at typical, with a plot of both rails
 # ----------------------------------------------------------------------------
 
-sim: sequencer
+sim: sequencer build/gds/switch_array.gds | setup
 	signoff sim $(CONFIG) regulate --corner tt --samples 0
 	$(PYTHON) scripts/plot_rails.py $(SIMDIR)/regulate.dat doc/regulate_tt.png \
 	    --title "regulate at tt, extracted switch array (make sim)"
@@ -74,7 +88,7 @@ DATASHEET_RUNS := load_step.tt startup.tt startup.ss_cold startup.ff_hot regulat
 DATASHEET_LOGS := $(DATASHEET_RUNS:%=$(DATASHEET)/logs/%.log)
 run_folder      = $(DATASHEET)/runs/$(1)/spec/$(basename $(1))/$(subst .,,$(suffix $(1)))
 
-datasheet: datasheet-runs
+datasheet: datasheet-runs | setup
 	$(PYTHON) scripts/plot_datasheet.py --out doc \
 	    --startup tt=$(call run_folder,startup.tt) \
 	              ss_cold=$(call run_folder,startup.ss_cold) \
@@ -100,29 +114,27 @@ $(DATASHEET)/logs/%.log: build/sequencer.spice build/gds/switch_array.gds $(CONF
 # Block benches at the crossed corners, outside CI
 # ----------------------------------------------------------------------------
 
-crossings: sequencer
+crossings: sequencer | setup
 	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
 
 # ----------------------------------------------------------------------------
 # Layout: the drawn switch array and its picture
 # ----------------------------------------------------------------------------
 
-PYTHON_EXE ?= python3
-
 layout: build/gds/switch_array.gds doc/switch_array.png
 
-build/gds/switch_array.gds: layout/switch_array.py
+build/gds/switch_array.gds: layout/switch_array.py | setup
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/switch_array.py $@
+	$(LAYOUT_PY) layout/switch_array.py $@
 
 doc/switch_array.png: build/gds/switch_array.gds layout/plot_layout.py
-	$(PYTHON_EXE) layout/plot_layout.py build/gds/switch_array.gds $@
+	$(LAYOUT_PY) layout/plot_layout.py build/gds/switch_array.gds $@
 
 # ----------------------------------------------------------------------------
 # Sign-off
 # ----------------------------------------------------------------------------
 
-signoff: sequencer build/gds/switch_array.gds
+signoff: sequencer build/gds/switch_array.gds | setup
 	signoff run signoff/switch_array.toml
 	signoff run $(CONFIG)
 
@@ -137,5 +149,5 @@ clean:
 
 SPECDIR := build/signoff/whalepump/spec
 
-tables:
+tables: | setup
 	$(PYTHON) scripts/datasheet_tables.py $(SPECDIR)/values.csv $(SPECDIR)/model
