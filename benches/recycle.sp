@@ -23,10 +23,10 @@ Rregoff regoff_src reg_off  100
 * free-running pattern, with VH and the VBB-side shifter supply fed from their
 * own sources at the free-running rail levels. Their charge per cycle is the
 * switch-gate charge that the pumps must refill from VDRV.
-Vqvh    qvh    0  3.457
-Vqvbbg  qvbbg  0  -1.685
-Vqvpp   qvpp   0  3.457
-Vqvbb   qvbb   0  -1.685
+Vqvh    qvh    0  3.515
+Vqvbbg  qvbbg  0  -1.722
+Vqvpp   qvpp   0  3.515
+Vqvbb   qvbb   0  -1.722
 Vqmid   qmid   0  {vdd/2}
 Vqvdd   qvdd   0  {vdd}
 
@@ -61,13 +61,15 @@ Xq_core qmid qmid qmid qmid qpt1 qpt2 qnt1 qnt2 qpw1 qpw2
 + qpcg1 qpcg2 qpog1 qpog2 qngg1 qngg2 qnog1 qnog2 0 qvdd 0 qvdd
 + qvpp qvbb qvdd qvdd 0 switch_array
 
-* rails at their free-running levels with recycling, from a 2.5 us run
-* whose charge per cycle had settled to within 0.1%
-.ic v(vpp)=3.457 v(vbb)=-1.685 v(xdut.vh)=3.457
+* Rails at their free-running levels with recycling, from a 4 us run of this
+* design whose charge per cycle had settled to within 0.1%. A preset away
+* from them leaves charge on the rails that the measurement must take out,
+* and it fails beyond 2% of a window's charge.
+.ic v(vpp)=3.515 v(vbb)=-1.722 v(xdut.vh)=3.515
 
 .control
 set num_threads=1
-save vpp vbb i(vvdrv) i(vqvh) i(vqvbbg)
+save vpp vbb i(vvdrv) i(vvdd) i(vqvh) i(vqvbbg)
 * At the default reltol of 1e-3 the comparator latches resolved the wrong
 * way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
 option klu bypass=1 reltol=3e-4
@@ -84,8 +86,9 @@ echo "qgate_vbb_pc = $&qgate_vbb"
 echo "qgate_pc = $&qgate"
 
 let idrv = -i(vvdrv)
+let isupply = -(i(vvdd) + i(vvdrv))
 set wr_singlescale
 set wr_vecnames
-wrdata recycle.dat idrv vpp vbb
+wrdata recycle.dat idrv isupply vpp vbb
 .endc
 .end

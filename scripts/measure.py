@@ -384,8 +384,16 @@ def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
     if not keep.any():
         raise MeasureError(f"no samples before {stop}")
     time, vpp, vbb = time[keep], data["vpp"][keep], data["vbb"][keep]
-    _print("vpp_settle_us", 1e6 * settle_time(time, vpp, low_vpp, high_vpp, enable))
-    _print("vbb_settle_us", 1e6 * settle_time(time, vbb, low_vbb, high_vbb, enable))
+    vpp_settle = settle_time(time, vpp, low_vpp, high_vpp, enable)
+    vbb_settle = settle_time(time, vbb, low_vbb, high_vbb, enable)
+    _print("vpp_settle_us", 1e6 * vpp_settle)
+    _print("vbb_settle_us", 1e6 * vbb_settle)
+
+    # each rail from its own settling to the EN fall
+    for name, values, settle in (("vpp", vpp, vpp_settle), ("vbb", vbb, vbb_settle)):
+        low, high, _ = window_stats(time, values, enable + settle, stop)
+        _print(f"{name}_settled_min_v", low)
+        _print(f"{name}_settled_max_v", high)
 
     # EN falls at the end of the window, and the plates must stay in range
     # after it too
@@ -423,19 +431,50 @@ def standby(folder, start, stop, before, after, period):
     _print("vbb_transfers", result["vbb"]["count"])
 
 
-def recycle(folder, on_start, off_start, cycles, period, cvpp, cvbb):
-    data = read_wrdata(os.path.join(folder, "recycle.dat"), ["idrv", "vpp", "vbb"])
+def corrected_cycle_charge(time, current, start, cycles, period, rails, limit, name):
+    """Charge per cycle with the rail charge taken out, held to a bound.
+
+    The correction is the charge that the window left on the rails. A rail
+    preset away from its free-running level makes it large, and the figure
+    then rests on the capacitor values more than on the run, so a correction
+    beyond limit times the window's own charge fails.
+    """
+    raw = charge_per_cycle(time, current, start, cycles, period)
+    corrected = charge_per_cycle(time, current, start, cycles, period, rails)
+    if not corrected > 0:
+        raise MeasureError(f"{name} charge per cycle is {corrected}")
+    share = abs(raw - corrected) / abs(raw)
+    if share > limit:
+        raise MeasureError(f"{name}: the rails took {100 * share:.2f}% of the "
+                           f"window's charge, more than {100 * limit:g}%; "
+                           f"preset them nearer their free-running levels")
+    return corrected, share
+
+
+def recycle(folder, on_start, off_start, cycles, period, cvpp, cvbb, limit):
+    data = read_wrdata(os.path.join(folder, "recycle.dat"),
+                       ["idrv", "isupply", "vpp", "vbb"])
     time = data["time"]
-    # VDRV lifts the bottom plate of each transfer once, so it pays one
-    # rail charge for each pump; the doubler's other half comes from VDD.
-    rails = (data["vpp"], data["vbb"], cvpp, cvbb, 1.0, 1.0)
-    charge_on = charge_per_cycle(time, data["idrv"], on_start, cycles, period, rails)
-    charge_off = charge_per_cycle(time, data["idrv"], off_start, cycles, period, rails)
-    if not charge_off > 0:
-        raise MeasureError(f"charge per cycle without recycling is {charge_off}")
-    _print("qdrv_on_pc", 1e12 * charge_on)
-    _print("qdrv_off_pc", 1e12 * charge_off)
-    _print("charge_ratio", charge_on / charge_off)
+    # VDRV lifts the bottom plate of each transfer once, so it pays one rail
+    # charge for each pump; the doubler's other half comes from VDD.
+    driver_rails = (data["vpp"], data["vbb"], cvpp, cvbb, 1.0, 1.0)
+    supply_rails = (data["vpp"], data["vbb"], cvpp, cvbb, 2.0, 1.0)
+    figures = {}
+    for mode, start in (("on", on_start), ("off", off_start)):
+        charge, share = corrected_cycle_charge(time, data["idrv"], start, cycles,
+                                               period, driver_rails, limit,
+                                               f"VDRV, recycling {mode}")
+        supply, _ = corrected_cycle_charge(time, data["isupply"], start, cycles,
+                                           period, supply_rails, limit,
+                                           f"VDD and VDRV, recycling {mode}")
+        figures[mode] = (charge, supply, share)
+    _print("qdrv_on_pc", 1e12 * figures["on"][0])
+    _print("qdrv_off_pc", 1e12 * figures["off"][0])
+    _print("charge_ratio", figures["on"][0] / figures["off"][0])
+    _print("qsupply_on_pc", 1e12 * figures["on"][1])
+    _print("qsupply_off_pc", 1e12 * figures["off"][1])
+    _print("rail_share_on_pct", 100 * figures["on"][2])
+    _print("rail_share_off_pct", 100 * figures["off"][2])
 
 
 # -----------------------------------------------------------------------------
@@ -474,6 +513,7 @@ def main(argv=None):
     bench.add_argument("--period", type=float, default=100e-9)
     bench.add_argument("--cvpp", type=float, default=200e-12)
     bench.add_argument("--cvbb", type=float, default=200e-12)
+    bench.add_argument("--limit", type=float, default=0.02)
 
     args = parser.parse_args(argv)
     try:
@@ -487,7 +527,7 @@ def main(argv=None):
                     args.after, args.period)
         else:
             recycle(args.folder, args.on_start, args.off_start, args.cycles,
-                    args.period, args.cvpp, args.cvbb)
+                    args.period, args.cvpp, args.cvbb, args.limit)
     except MeasureError as error:
         print(f"measure.py: {error}", file=sys.stderr)
         return 1

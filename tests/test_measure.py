@@ -343,15 +343,43 @@ def test_startup_prints_figures(tmp_path, capsys):
     assert float(lines["vh_margin_v"]) == pytest.approx(-0.05, abs=1e-9)
     assert float(lines["vbb_plate_excursion_v"]) == pytest.approx(0.1, abs=1e-9)
     assert float(lines["vbb_plate_park_v"]) == pytest.approx(-0.2, abs=1e-9)
+    # from settling to the EN fall the rails only approach their targets
+    assert float(lines["vpp_settled_min_v"]) == pytest.approx(2.85, abs=1e-3)
+    assert float(lines["vpp_settled_max_v"]) == pytest.approx(3.0 * (1 - np.exp(-2.45 / 0.2)), abs=1e-4)
+    assert float(lines["vbb_settled_max_v"]) == pytest.approx(-0.85, abs=1e-3)
+    assert float(lines["vbb_settled_min_v"]) == pytest.approx(-1.0 * (1 - np.exp(-24.5)), abs=1e-4)
 
 
-def recycle_figures(folder, capsys, current, vpp, vbb):
-    """Run the recycle measure on a 4 us record and return its figures."""
+def test_startup_overshoot_after_settling(tmp_path, capsys):
+    # VPP settles, then overshoots to 3.1 V between 1.0 and 1.2 us; VBB
+    # undershoots to -1.1 V between 1.5 and 1.6 us
+    time = np.linspace(0, 3e-6, 3001)
+    vpp = np.minimum(3.0 * (time - 50e-9) / 0.5e-6, 3.0) + 0.1 * ((time > 1.0e-6) & (time < 1.2e-6))
+    vbb = np.maximum(-1.0 * (time - 50e-9) / 0.4e-6, -1.0) - 0.1 * ((time > 1.5e-6) & (time < 1.6e-6))
+    write(tmp_path / "startup.dat", ["time", "vpp", "vbb"], [time, vpp, vbb])
+    write_plates(tmp_path, time, vh=np.maximum(1.8, vpp), vpp=vpp)
+    assert measure.main(["--folder", str(tmp_path), "startup", "--enable", "50e-9",
+                         "--stop", "2.5e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["vpp_settled_max_v"]) == pytest.approx(3.1, abs=1e-3)
+    assert float(lines["vpp_settled_min_v"]) == pytest.approx(2.85, abs=1e-3)
+    assert float(lines["vbb_settled_min_v"]) == pytest.approx(-1.1, abs=1e-3)
+    assert float(lines["vbb_settled_max_v"]) == pytest.approx(-0.85, abs=1e-3)
+
+
+def recycle_run(folder, current, vpp, vbb, supply=None):
+    """Write a 4 us recycle record; the supply current defaults to VDRV's plus 20 uA."""
     time = np.arange(0, 4e-6, 1e-10)
-    write(folder / "recycle.dat", ["time", "idrv", "vpp", "vbb"],
-          [time, current(time), vpp(time), vbb(time)])
-    assert measure.main(["--folder", str(folder), "recycle", "--on-start", "0.5e-6",
-                         "--off-start", "2.5e-6"]) == 0
+    supply = supply or (lambda t: current(t) + 20e-6)
+    write(folder / "recycle.dat", ["time", "idrv", "isupply", "vpp", "vbb"],
+          [time, current(time), supply(time), vpp(time), vbb(time)])
+    return measure.main(["--folder", str(folder), "recycle", "--on-start", "0.5e-6",
+                         "--off-start", "2.5e-6"])
+
+
+def recycle_figures(folder, capsys, current, vpp, vbb, supply=None):
+    """Run the recycle measure on a 4 us record and return its figures."""
+    assert recycle_run(folder, current, vpp, vbb, supply) == 0
     return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
 
 
@@ -361,17 +389,38 @@ def test_recycle_ratio_known(tmp_path, capsys):
                             lambda t: 3.4 + 0 * t, lambda t: -1.6 + 0 * t)
     assert float(lines["charge_ratio"]) == pytest.approx(0.75, rel=1e-3)
     assert float(lines["qdrv_off_pc"]) == pytest.approx(4.0, rel=1e-3)
+    assert float(lines["qsupply_on_pc"]) == pytest.approx(5.0, rel=1e-3)
+    assert float(lines["qsupply_off_pc"]) == pytest.approx(6.0, rel=1e-3)
+    assert float(lines["rail_share_on_pct"]) == pytest.approx(0.0, abs=1e-6)
 
 
 def test_recycle_takes_out_rail_drift(tmp_path, capsys):
-    # 4 pC a cycle throughout; while recycling VPP rises 10 mV and VBB falls
-    # 5 mV over the ten cycles, 3 pC that the plate-driver supply stored
+    # 4 pC a cycle throughout; while recycling VPP rises 2 mV and VBB falls
+    # 1 mV over the ten cycles, 0.6 pC that the plate-driver supply stored
+    # (1.5% of the window) and 1.0 pC from both supplies (1.7%)
     lines = recycle_figures(tmp_path, capsys,
                             lambda t: 40e-6 + 0 * t,
-                            lambda t: 3.4 + np.interp(t, [0.5e-6, 1.5e-6], [0, 0.01]),
-                            lambda t: -1.6 - np.interp(t, [0.5e-6, 1.5e-6], [0, 0.005]))
-    assert float(lines["qdrv_on_pc"]) == pytest.approx(3.7, rel=1e-3)
-    assert float(lines["charge_ratio"]) == pytest.approx(0.925, rel=1e-3)
+                            lambda t: 3.4 + np.interp(t, [0.5e-6, 1.5e-6], [0, 0.002]),
+                            lambda t: -1.6 - np.interp(t, [0.5e-6, 1.5e-6], [0, 0.001]))
+    assert float(lines["qdrv_on_pc"]) == pytest.approx(3.94, rel=1e-3)
+    assert float(lines["qsupply_on_pc"]) == pytest.approx(5.9, rel=1e-3)
+    assert float(lines["charge_ratio"]) == pytest.approx(0.985, rel=1e-3)
+    assert float(lines["rail_share_on_pct"]) == pytest.approx(1.5, rel=1e-3)
+
+
+@pytest.mark.parametrize("window", [(0.5e-6, 1.5e-6), (2.5e-6, 3.5e-6)],
+                         ids=["on", "off"])
+def test_recycle_large_rail_correction_fails(tmp_path, window):
+    # VPP rising 10 mV in one window holds 2 pC, 5% of its 40 pC
+    assert recycle_run(tmp_path, lambda t: 40e-6 + 0 * t,
+                       lambda t: 3.4 + np.interp(t, window, [0, 0.01]),
+                       lambda t: -1.6 + 0 * t) == 1
+
+
+@pytest.mark.parametrize("current", [0.0, -10e-6], ids=["zero", "negative"])
+def test_recycle_non_positive_charge_fails(tmp_path, current):
+    assert recycle_run(tmp_path, lambda t: np.where(t < 2e-6, current, 40e-6),
+                       lambda t: 3.4 + 0 * t, lambda t: -1.6 + 0 * t) == 1
 
 
 def test_standby_prints_figures(tmp_path, capsys):
@@ -392,7 +441,8 @@ def test_standby_prints_figures(tmp_path, capsys):
 
 def test_recycle_missing_rail_fails(tmp_path):
     time = np.arange(0, 4e-6, 1e-10)
-    write(tmp_path / "recycle.dat", ["time", "idrv"], [time, 40e-6 * np.ones_like(time)])
+    write(tmp_path / "recycle.dat", ["time", "idrv", "isupply"],
+          [time, 40e-6 * np.ones_like(time), 60e-6 * np.ones_like(time)])
     assert measure.main(["--folder", str(tmp_path), "recycle", "--on-start", "0.5e-6",
                          "--off-start", "2.5e-6"]) == 1
 
