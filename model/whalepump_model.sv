@@ -48,7 +48,9 @@ module whalepump_model (
 
   localparam real C_RAIL = 200e-12;
 
-  real r_precharge = 130.0;    // VDD to VPP while VPP is below VDD
+  real r_precharge = 100.0;    // VDD to VPP near VDD
+  real i_precharge = 5e-3;     // VDD to VPP while VPP is low
+  real c_boost     = 11e-12;   // VH reservoir, on VPP once VPP is above VDD
   real r_div_vpp   = 3.0e6;    // VPP sense string
   real r_div_vbb   = 2.2e6;    // VREF to VBB sense string
   real k_div_vpp   = 0.4;      // VPP tap ratio
@@ -60,6 +62,8 @@ module whalepump_model (
 
   initial begin
     r_precharge = plusarg_real("r_precharge", r_precharge);
+    i_precharge = plusarg_real("i_precharge", i_precharge);
+    c_boost     = plusarg_real("c_boost", c_boost);
     r_div_vpp   = plusarg_real("r_div_vpp", r_div_vpp);
     r_div_vbb   = plusarg_real("r_div_vbb", r_div_vbb);
     k_div_vpp   = plusarg_real("k_div_vpp", k_div_vpp);
@@ -77,35 +81,63 @@ module whalepump_model (
   // with its flying capacitance, until the block runs say otherwise.
 
   pump_model #(.NAME("vpp"), .LEVEL_FIRST(1.6), .LEVEL_STEP(0.4),
-               .V_OPEN(3.6), .C_FLYING(30e-12), .C_RAIL(C_RAIL)) pump_vpp ();
+               .V_OPEN(3.6), .C_FLYING(30e-12)) pump_vpp ();
 
   pump_model #(.NAME("vbb"), .LEVEL_FIRST(0.0), .LEVEL_STEP(-0.3),
-               .V_OPEN(-1.8), .C_FLYING(20e-12), .C_RAIL(C_RAIL)) pump_vbb ();
+               .V_OPEN(-1.8), .C_FLYING(20e-12)) pump_vbb ();
 
   // --------------------------------------------------------------------------
   // Rails
   // --------------------------------------------------------------------------
   // Loads and sense strings discharge the rails continuously. While VPP is
-  // below VDD the precharge switch pulls it up with its own time constant.
+  // below VDD the precharge switch pulls it up, at its saturated current down
+  // to the knee i_precharge r_precharge below VDD and as a resistor above.
+  // Above VDD the boosted supply's reservoir hangs on VPP as well.
+  // Each transfer's step reaches the rail with the transfer's own time
+  // constant, so the rails are advanced every 2.5 ns as well as on events.
 
   real last_update = 0.0;
+  real vpp_pending = 0.0;
+  real vbb_pending = 0.0;
 
   initial begin
     vpp = 0.0;
     vbb = 0.0;
   end
 
+  function automatic real precharged(input real v, input real dt);
+    real knee, t_knee;
+    knee = vdd - i_precharge * r_precharge;
+    if (v < knee) begin
+      t_knee = (knee - v) * C_RAIL / i_precharge;
+      if (dt <= t_knee) return v + i_precharge * dt / C_RAIL;
+      v  = knee;
+      dt = dt - t_knee;
+    end
+    return vdd - (vdd - v) * $exp(-dt / (r_precharge * C_RAIL));
+  endfunction
+
+  function automatic real c_vpp;
+    return vpp > vdd ? C_RAIL + c_boost : C_RAIL;
+  endfunction
+
   task automatic advance;
-    real dt;
+    real dt, part;
     dt = ($realtime - last_update) * 1e-9;
     last_update = $realtime;
     if (dt <= 0.0) return;
-    if (vpp < vdd)
-      vpp = vdd - (vdd - vpp) * $exp(-dt / (r_precharge * C_RAIL));
-    vpp = vpp - (i_vpp + vpp / r_div_vpp) * dt / C_RAIL;
+    if (vpp < vdd) vpp = precharged(vpp, dt);
+    vpp = vpp - (i_vpp + vpp / r_div_vpp) * dt / c_vpp();
     vbb = vbb + (i_vbb + (vref - vbb) / r_div_vbb) * dt / C_RAIL;
+    part = vpp_pending * (1.0 - $exp(-dt / pump_vpp.tau(vpp)));
+    vpp = vpp + part;
+    vpp_pending = vpp_pending - part;
+    part = vbb_pending * (1.0 - $exp(-dt / pump_vbb.tau(vbb)));
+    vbb = vbb + part;
+    vbb_pending = vbb_pending - part;
   endtask
 
+  always #2.5 advance();
   always @(clk) advance();
 
   // A transfer starts when an output switch closes. The boosted shifters
@@ -113,14 +145,14 @@ module whalepump_model (
   always @(negedge p_off1 or negedge p_off2)
     if (en === 1'b1) begin
       advance();
-      if (vpp > vdd) vpp = vpp - pump_vpp.gate_charge(vpp) / C_RAIL;
-      vpp = vpp + pump_vpp.transfer_step(vpp);
+      if (vpp > vdd) vpp = vpp - pump_vpp.gate_charge(vpp) / c_vpp();
+      vpp_pending = vpp_pending + pump_vpp.transfer_step(vpp + vpp_pending, c_vpp());
     end
 
   always @(posedge n_out1 or posedge n_out2)
     if (en === 1'b1) begin
       advance();
-      vbb = vbb + pump_vbb.transfer_step(vbb);
+      vbb_pending = vbb_pending + pump_vbb.transfer_step(vbb + vbb_pending, C_RAIL);
     end
 
   // --------------------------------------------------------------------------
@@ -187,17 +219,17 @@ endmodule
 // Between two characterised levels a pump is an open-circuit level Voc and
 // an output resistance R per transfer, |q| = |Voc - V| T / R into a held rail.
 // Into the rail capacitance the flying capacitance T / R shares its charge:
-//   dV = (Voc - V) C / (C + C_RAIL),  C = T / R.
+//   dV = (Voc - V) C / (C + C_rail),  C = T / R.
 // Beyond the characterised span the nearest pair extends. The gate charge
-// is what the boosted shifters draw from VH for one transfer.
+// is what the boosted shifters draw from VH for one transfer, and tau the
+// time in which a transfer moves 1 - 1/e of its charge.
 
 module pump_model #(
   parameter string NAME        = "vpp",
   parameter real   LEVEL_FIRST = 1.6,
   parameter real   LEVEL_STEP  = 0.4,
   parameter real   V_OPEN      = 3.6,
-  parameter real   C_FLYING    = 30e-12,
-  parameter real   C_RAIL      = 200e-12
+  parameter real   C_FLYING    = 30e-12
 );
 
   localparam int  LEVELS     = 5;
@@ -207,6 +239,7 @@ module pump_model #(
   real level       [LEVELS];
   real charge      [LEVELS];
   real gate_charge_at [LEVELS];
+  real tau_at      [LEVELS];
 
   initial
     for (int k = 0; k < LEVELS; k++) begin
@@ -215,6 +248,7 @@ module pump_model #(
       charge[k] = plusarg_real($sformatf("%s_charge_%0d", NAME, k),
                                SIGN * C_FLYING * (V_OPEN - level[k]));
       gate_charge_at[k] = plusarg_real($sformatf("%s_gate_charge_%0d", NAME, k), 0.0);
+      tau_at[k] = plusarg_real($sformatf("%s_tau_%0d", NAME, k), 5e-9);
     end
 
   function automatic int span(input real v);
@@ -232,18 +266,32 @@ module pump_model #(
     return level[k] + SIGN * charge[k] * output_resistance(k) / T_TRANSFER;
   endfunction
 
-  function automatic real transfer_step(input real v);
+  function automatic real transfer_step(input real v, input real c_rail);
     int  k;
     real c_flying;
     k        = span(v);
     c_flying = T_TRANSFER / output_resistance(k);
-    return (open_level(k) - v) * c_flying / (c_flying + C_RAIL);
+    return (open_level(k) - v) * c_flying / (c_flying + c_rail);
+  endfunction
+
+  // linear in the rail level across the span of two characterised levels
+  function automatic real between(input real at_low, input real at_high,
+                                  input int k, input real v);
+    return at_low + (at_high - at_low) * (v - level[k]) / LEVEL_STEP;
   endfunction
 
   function automatic real gate_charge(input real v);
     int k = span(v);
-    return gate_charge_at[k]
-           + (gate_charge_at[k + 1] - gate_charge_at[k]) * (v - level[k]) / LEVEL_STEP;
+    return between(gate_charge_at[k], gate_charge_at[k + 1], k, v);
+  endfunction
+
+  // transfer time constant, held between the two levels of its span
+  function automatic real tau(input real v);
+    int  k = span(v);
+    real t = between(tau_at[k], tau_at[k + 1], k, v);
+    real low = tau_at[k] < tau_at[k + 1] ? tau_at[k] : tau_at[k + 1];
+    real high = tau_at[k] + tau_at[k + 1] - low;
+    return t < low ? low : (t > high ? high : t);
   endfunction
 
 endmodule

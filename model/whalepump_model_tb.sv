@@ -16,7 +16,7 @@ module whalepump_model_tb;
   real  vref  = 1.2;
   real  i_vpp = 50e-6;
   real  i_vbb = 50e-6;
-  logic clk   = 1'b0;
+  logic clk   = 1'b0;   // rises with the benches' clock, mid-way up its 0.3 ns edge
   logic en    = 1'b0;
   logic stby  = 1'b0;
   logic rec_en  = 1'b1;
@@ -25,7 +25,11 @@ module whalepump_model_tb;
   string trace_name = "model_trace.dat";
   int   trace;
 
-  always #12.5 clk = ~clk;
+  initial forever begin
+    #0.15 clk = 1'b1;
+    #12.5 clk = 1'b0;
+    #12.35;
+  end
 
   whalepump_model dut (
     .clk      (clk),
@@ -51,12 +55,17 @@ module whalepump_model_tb;
   );
 
   // --------------------------------------------------------------------------
-  // Trace, 1 ns after each clock edge
+  // Trace every 2.5 ns, between the model's own updates
   // --------------------------------------------------------------------------
 
-  always @(clk)
-    #1 $fdisplay(trace, "%.4e %.6f %.6f %.3e %.3e %0d %0d %0d %0d",
-              $realtime * 1e-9, vpp, vbb, i_vpp, i_vbb, en, stby, rec_en, reg_off);
+  initial begin
+    #1.25;
+    forever begin
+      $fdisplay(trace, "%.5e %.6f %.6f %.3e %.3e %0d %0d %0d %0d",
+                $realtime * 1e-9, vpp, vbb, i_vpp, i_vbb, en, stby, rec_en, reg_off);
+      #2.5;
+    end
+  end
 
   // --------------------------------------------------------------------------
   // Scenario

@@ -20,13 +20,17 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, read_wrdata, settle_time  # noqa: E402
+from measure import MeasureError, crossings, read_wrdata, settle_time  # noqa: E402
 
 
 VPP_WINDOW = (2.85, 3.20)
 VBB_WINDOW = (-1.15, -0.85)
 ENABLE = 50e-9
 LEVELS = 5
+
+# start-up crossings compared between model and transistors
+VPP_CROSSINGS = (2.0, 2.5, 2.85)
+VBB_CROSSINGS = (-0.5, -0.85)
 
 BLOCK_DECKS = {
     "pump_levels":  "benches/model/pump_levels.sp",
@@ -101,10 +105,31 @@ def need(figures, name, block):
 # Model parameters from the block figures
 # -----------------------------------------------------------------------------
 
-def model_parameters(blocks, vdd, vref):
+TRANSFER_WINDOW = (500e-9, 550e-9)   # one phase-A transfer of pump_levels
+
+
+def transfer_time_constant(path, name, start, stop):
+    """Time from the start of a transfer until 1 - 1/e of its charge has moved."""
+    data = read_wrdata(path, [name])
+    keep = (data["time"] >= start) & (data["time"] <= stop)
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError(f"{path} holds no transfer between {start} and {stop}")
+    time, current = data["time"][keep], data[name][keep]
+    charge = np.concatenate(([0.0], np.cumsum(0.5 * (current[1:] + current[:-1])
+                                              * np.diff(time))))
+    if not abs(charge[-1]) > 0:
+        raise MeasureError(f"{path}: {name} moves no charge in its transfer")
+    reached = np.nonzero(charge / charge[-1] >= 1 - np.exp(-1))[0]
+    return float(time[reached[0]] - start)
+
+
+def model_parameters(blocks, vdd, vref, folder):
     pump = blocks["pump_levels"]
     parameters = {"vdd": vdd, "vref": vref}
     for k in range(LEVELS):
+        shape = os.path.join(folder, f"transfer_{k}.dat")
+        parameters[f"vpp_tau_{k}"] = transfer_time_constant(shape, "ivpp", *TRANSFER_WINDOW)
+        parameters[f"vbb_tau_{k}"] = transfer_time_constant(shape, "ivbb", *TRANSFER_WINDOW)
         parameters[f"vpp_level_{k}"] = need(pump, f"level_vpp_{k}", "pump_levels")
         parameters[f"vpp_charge_{k}"] = need(pump, f"q_vpp_pc_{k}", "pump_levels") * 1e-12
         parameters[f"vpp_gate_charge_{k}"] = need(pump, f"q_vh_pc_{k}", "pump_levels") * 1e-12
@@ -112,6 +137,8 @@ def model_parameters(blocks, vdd, vref):
         parameters[f"vbb_charge_{k}"] = need(pump, f"q_vbb_pc_{k}", "pump_levels") * 1e-12
 
     parameters["r_precharge"] = need(blocks["precharge"], "r_precharge_ohm", "precharge")
+    parameters["i_precharge"] = need(blocks["precharge"], "i_precharge_ma", "precharge") * 1e-3
+    parameters["c_boost"] = need(blocks["precharge"], "c_boost_pf", "precharge") * 1e-12
 
     # divider bench: VPP at 3.0 V, VBB at -1.0 V
     divider = blocks["divider"]
@@ -170,10 +197,6 @@ def model_figures(trace):
     vpp_regulated = span_of(data, "vpp", 2e-6, 4e-6)
     vbb_regulated = span_of(data, "vbb", 2e-6, 4e-6)
     return {
-        "model_vpp_settle_us": 1e6 * settle_time(time[time < 4e-6], data["vpp"][time < 4e-6],
-                                                 *VPP_WINDOW, ENABLE),
-        "model_vbb_settle_us": 1e6 * settle_time(time[time < 4e-6], data["vbb"][time < 4e-6],
-                                                 *VBB_WINDOW, ENABLE),
         "model_vpp_mean_v": float(np.mean(vpp_regulated)),
         "model_vbb_mean_v": float(np.mean(vbb_regulated)),
         "model_vpp_ripple_mv": 1e3 * float(np.ptp(vpp_regulated)),
@@ -206,22 +229,68 @@ def span_figures(parameters):
         figures[f"{pump}_open_v"] = level_low + sign * charge_low * resistance / 50e-9
         figures[f"{pump}_res_kohm"] = resistance * 1e-3
     figures["precharge_ohm"] = parameters["r_precharge"]
+    figures["precharge_ma"] = parameters["i_precharge"] * 1e3
+    figures["boost_pf"] = parameters["c_boost"] * 1e12
+    figures["vpp_tau_ns"] = parameters[f"vpp_tau_{LEVELS - 1}"] * 1e9
+    figures["vbb_tau_ns"] = parameters[f"vbb_tau_{LEVELS - 1}"] * 1e9
     figures["vpp_trip_v"] = (parameters["vref"] + parameters["offset_vpp"]) / parameters["k_div_vpp"]
     figures["vbb_trip_v"] = (parameters["vref"]
                              - (parameters["vref"] + parameters["offset_vbb"]) / parameters["k_div_vbb"])
     return {f"model_{name}": value for name, value in figures.items()}
 
 
-def transistor_settling(path):
-    data = read_wrdata(path, ["vpp", "vbb"])
-    return (1e6 * settle_time(data["time"], data["vpp"], *VPP_WINDOW, ENABLE),
-            1e6 * settle_time(data["time"], data["vbb"], *VBB_WINDOW, ENABLE))
+def first_crossing_us(data, name, level):
+    """Time from enable to the first crossing of a level away from zero."""
+    found = crossings(data["time"], data[name], level, level > 0, ENABLE)
+    if not len(found):
+        raise MeasureError(f"{name} never crosses {level} V")
+    return 1e6 * (float(found[0]) - ENABLE)
+
+
+def crossing_name(rail, level):
+    text = f"{abs(level):g}"
+    return f"{rail}_cross_{text if '.' in text else text + '.0'}".replace(".", "v") + "_us"
+
+
+def startup_figures(data):
+    """Settling, crossing times and highest VPP after settling of one start-up."""
+    figures = {
+        "vpp_settle_us": 1e6 * settle_time(data["time"], data["vpp"], *VPP_WINDOW, ENABLE),
+        "vbb_settle_us": 1e6 * settle_time(data["time"], data["vbb"], *VBB_WINDOW, ENABLE),
+    }
+    for rail, levels in (("vpp", VPP_CROSSINGS), ("vbb", VBB_CROSSINGS)):
+        for level in levels:
+            figures[crossing_name(rail, level)] = first_crossing_us(data, rail, level)
+    settled = data["time"] >= ENABLE + 1e-6 * figures["vpp_settle_us"]
+    figures["vpp_max_after_settle_v"] = float(data["vpp"][settled].max())
+    return figures
 
 
 def error_pct(model, transistors):
     if transistors <= 0:
-        raise MeasureError(f"transistor settling time {transistors} is not positive")
+        raise MeasureError(f"transistor time {transistors} is not positive")
     return 100.0 * abs(model - transistors) / transistors
+
+
+def agreement(model_trace, transistor_path):
+    """Model against transistors over the transistor start-up's length."""
+    transistors = read_wrdata(transistor_path, ["vpp", "vbb"])
+    model = read_wrdata(model_trace, ["vpp", "vbb"])
+    stop = float(transistors["time"][-1])
+    if model["time"][-1] < stop:
+        raise MeasureError(f"the model trace ends before {stop} s")
+    keep = model["time"] <= stop
+    model = {name: values[keep] for name, values in model.items()}
+    measured, predicted = startup_figures(transistors), startup_figures(model)
+    figures = {}
+    for name, value in measured.items():
+        figures[name] = value
+        figures[f"model_{name}"] = predicted[name]
+        if name.endswith("_us"):
+            figures[name.replace("_us", "_error_pct")] = error_pct(predicted[name], value)
+    figures["vpp_max_error_mv"] = 1e3 * abs(predicted["vpp_max_after_settle_v"]
+                                            - measured["vpp_max_after_settle_v"])
+    return figures
 
 
 # -----------------------------------------------------------------------------
@@ -245,10 +314,11 @@ def main(argv=None):
     try:
         blocks = {name: run_ngspice(name, deck, folder, header, netlist)
                   for name, deck in BLOCK_DECKS.items()}
-        parameters = model_parameters(blocks, args.vdd, args.vref)
+        parameters = model_parameters(blocks, args.vdd, args.vref, folder)
         figures = model_figures(run_model(folder, parameters))
         run_ngspice("startup", STARTUP_DECK, folder, header, netlist)
-        vpp_settle, vbb_settle = transistor_settling(os.path.join(folder, "startup.dat"))
+        compared = agreement(os.path.join(folder, "model_trace.dat"),
+                             os.path.join(folder, "startup.dat"))
     except (BenchError, MeasureError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -257,10 +327,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"vpp_settle_us = {vpp_settle:.6g}")
-    print(f"vbb_settle_us = {vbb_settle:.6g}")
-    print(f"vbb_settle_error_pct = {error_pct(figures['model_vbb_settle_us'], vbb_settle):.6g}")
-    print(f"vpp_settle_error_pct = {error_pct(figures['model_vpp_settle_us'], vpp_settle):.6g}")
+    for name, value in compared.items():
+        print(f"{name} = {value:.6g}")
     return 0
 
 

@@ -90,7 +90,8 @@ cg_nog2 nog2 0 20f
 * The first three cycles charge the top plates, and the charge is averaged
 * over the six transfers of the three cycles after them. The VBB charge is
 * net of the shifters that VBB supplies; the VH charge is what the four
-* boosted shifters draw.
+* boosted shifters draw. The rail currents are kept for the shape of one
+* transfer.
 
 .control
 set num_threads=1
@@ -117,6 +118,9 @@ foreach index 0 1 2 3 4
   echo "q_vh_pc_$index = $&q_vh"
   echo "level_vbb_$index = $&level_n"
   echo "q_vbb_pc_$index = $&q_vbb"
+  set wr_singlescale
+  set wr_vecnames
+  wrdata transfer_{$index}.dat ivpp ivbb
 end
 .endc
 

@@ -23,10 +23,10 @@ module model_open_circuit_tb;
     .n_rec ()
   );
 
-  // extremes over the last microsecond, 1 ns after each clock edge
+  // extremes over the last microsecond, 3 ns after each clock edge
   always @(clk)
     if ($realtime > 7000) begin
-      #1;
+      #3;
       if (vpp < vpp_low)  vpp_low  = vpp;
       if (vpp > vpp_high) vpp_high = vpp;
       if (vbb < vbb_low)  vbb_low  = vbb;
