@@ -10,7 +10,7 @@ CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
 .PHONY: all sequencer flow test test-python test-rtl sim datasheet datasheet-runs layout \
-        crossings signoff tables check clean
+        crossings mim-check signoff tables check clean
 
 all: sequencer
 
@@ -102,6 +102,23 @@ $(DATASHEET)/logs/%.log: build/sequencer.spice build/gds/switch_array.gds $(CONF
 
 crossings: sequencer
 	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
+
+# ----------------------------------------------------------------------------
+# MIM check: the switch array with its MIM units shielded, outside CI
+# ----------------------------------------------------------------------------
+# The kit's Magic technology file orders the MIM plane after metal4, so every
+# MIM unit also gets the whole metal4-over-metal3 overlap between its plates.
+# Sign-off keeps that extraction. This target extracts with a corrected copy
+# of the file and reruns the pump and start-up benches at ss_cold on it.
+
+MIM_CHECK  := build/mim_check
+MIM_CONFIG := signoff/variants/mim_corrected.toml
+
+mim-check: sequencer build/gds/switch_array.gds
+	$(PYTHON) scripts/mim_check.py --gds build/gds/switch_array.gds --out $(MIM_CHECK)
+	signoff sim $(MIM_CONFIG) pump --corner ss_cold --samples 0 --out $(MIM_CHECK)/runs/pump.ss_cold
+	signoff sim $(MIM_CONFIG) startup --corner ss_cold --samples 0 \
+	    --out $(MIM_CHECK)/runs/startup.ss_cold
 
 # ----------------------------------------------------------------------------
 # Layout: the drawn switch array and its picture
