@@ -13,6 +13,7 @@ KIT_MAGIC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "lib
 CAPACITORS = [("VPP 1", "PT1", "PB1"), ("VPP 2", "PT2", "PB2"),
               ("VBB 1", "NT1", "NB1"), ("VBB 2", "NT2", "NB2")]
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 # Same commands as the sign-off extraction: flat, capacitance only, no
 # threshold, so the two netlists differ only by the technology file.
@@ -134,9 +135,6 @@ def write_netlist(raw, cell, ports, path, title):
             handle.write(f"Cw{index} {first} {second} {farads:.6e}\n")
         handle.write(f".ends {cell}\n")
     return devices, couplings
-
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def spice_value(text):
