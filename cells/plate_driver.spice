@@ -2,7 +2,7 @@
 * plate_driver.spice            slew-limited bottom-plate driver
 * ============================================================================
 
-.subckt plate_driver UP DN PLATE VDRV VSS wp=27 wn=9
+.subckt plate_driver UP DN PLATE VDRV VSS wp=27 wn=9 ldn=2
 
 * pmos path, slow on and fast off
 xp1  upb    UP     VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -18,8 +18,8 @@ xn4  pgs    ngb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.243
 
 * nmos path, slow on and fast off
 xp5  dnb    DN     VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xn5  dnb    DN     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ starved, sets the turn-on delay
-xp6  dndel  dnb    VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=0.42  l=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ starved
+xn5  dnb    DN     VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l={ldn}  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ starved, sets the turn-on delay; ldn longer on the VBB drivers
+xp6  dndel  dnb    VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=0.42  l={ldn}  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ starved
 xn6  dndel  dnb    VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xp7  dnx    dndel  VDRV   VDRV  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xn7  dnx    dndel  VSS    VSS   sky130_fd_pr__nfet_01v8 w=0.42  l=0.5   ad=0.1218 as=0.1218 pd=1.42   ps=1.42

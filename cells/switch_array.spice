@@ -105,7 +105,7 @@ XMO11   PT1   POG1  VPP   PW1   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 
 XMO12   PT1   POG1  VPP   PW1   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMW11   PT1   VPP   PW1   PW1   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well to top plate when it is higher
 XMW12   VPP   PT1   PW1   PW1   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well to VPP when it is higher
-XMW13   PT1   POG1  PW1   PW1   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ well follows a fast top plate while its output switch is on
+XMW13   PT1   POG1  PW1   PW1   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ well follows a fast top plate while its output switch is on; 8 um left it 0.28 V behind at ff_hot start-up
 
 * VPP charge switch 2, native
 XMC21   VDD   PCG2  PT2   VSS   sky130_fd_pr__nfet_05v0_nvt w=50 l=0.9 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ R x C near 3 ns at ss_cold, about 1.2 V of overdrive
@@ -116,7 +116,7 @@ XMO21   PT2   POG2  VPP   PW2   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 
 XMO22   PT2   POG2  VPP   PW2   sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMW21   PT2   VPP   PW2   PW2   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well to top plate when it is higher
 XMW22   VPP   PT2   PW2   PW2   sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ well to VPP when it is higher
-XMW23   PT2   POG2  PW2   PW2   sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ well follows a fast top plate while its output switch is on
+XMW23   PT2   POG2  PW2   PW2   sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ well follows a fast top plate while its output switch is on; 8 um left it 0.28 V behind at ff_hot start-up
 
 * VBB ground switch 1, deep n-well, p-well at VBB
 XMG11   NT1   NGG1  VSS   VBB   sky130_fd_pr__nfet_g5v0d10v5 w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58  $ body at VBB raises Vt, sized for 3 ns at ss_cold

@@ -19,8 +19,11 @@ Xseq CLK EN STBY REC_EN REG_OFF vpp_high vbb_low cmp_clk
 * ----------------------------------------------------------------------------
 Xdrv_p1 p_up1 p_dn1 pb1 VDRV VSS plate_driver
 Xdrv_p2 p_up2 p_dn2 pb2 VDRV VSS plate_driver
-Xdrv_n1 n_up1 n_dn1 nb1 VDRV VSS plate_driver wp=18 wn=6
-Xdrv_n2 n_up2 n_dn2 nb2 VDRV VSS plate_driver wp=18 wn=6
+* The VBB drivers fall about 0.5 ns later, because at start-up, with VBB
+* near ground, their output switch has only VDD of gate drive and its shifter
+* is slowest; a plate that falls first pushes its top plate below VBB.
+Xdrv_n1 n_up1 n_dn1 nb1 VDRV VSS plate_driver wp=18 wn=6 ldn=2.5
+Xdrv_n2 n_up2 n_dn2 nb2 VDRV VSS plate_driver wp=18 wn=6 ldn=2.5
 
 * recycling gates, on VDRV so that their charge is counted against recycling
 Xrec_p  p_rec prec prec_b VDRV VSS recycle_driver

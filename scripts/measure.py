@@ -139,6 +139,21 @@ def settle_time(time, values, low, high, start):
     return float(entry - start)
 
 
+def first_entry(time, values, low, high, start):
+    """Time at which the waveform first enters [low, high] after start."""
+    keep = time >= start
+    t, v = time[keep], values[keep]
+    inside = (v >= low) & (v <= high)
+    if not inside.any():
+        raise MeasureError(f"the waveform never enters {low} to {high}")
+    first = int(np.nonzero(inside)[0][0])
+    if first == 0:
+        return float(t[0])
+    edge = low if v[first - 1] < low else high
+    t0, t1, v0, v1 = t[first - 1], t[first], v[first - 1], v[first]
+    return float(t0 + (edge - v0) * (t1 - t0) / (v1 - v0))
+
+
 # -----------------------------------------------------------------------------
 # Bench figures
 # -----------------------------------------------------------------------------
@@ -389,11 +404,15 @@ def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
     _print("vpp_settle_us", 1e6 * vpp_settle)
     _print("vbb_settle_us", 1e6 * vbb_settle)
 
-    # each rail from its own settling to the EN fall
-    for name, values, settle in (("vpp", vpp, vpp_settle), ("vbb", vbb, vbb_settle)):
-        low, high, _ = window_stats(time, values, enable + settle, stop)
-        _print(f"{name}_settled_min_v", low)
-        _print(f"{name}_settled_max_v", high)
+    # Each rail from its first entry into its window to the EN fall. Settling
+    # counts from the last entry, so an overshoot after the first one only
+    # delays it; these figures show the overshoot itself.
+    for name, values, low, high in (("vpp", vpp, low_vpp, high_vpp),
+                                     ("vbb", vbb, low_vbb, high_vbb)):
+        entry = first_entry(time, values, low, high, enable)
+        lowest, highest, _ = window_stats(time, values, entry, stop)
+        _print(f"{name}_entered_min_v", lowest)
+        _print(f"{name}_entered_max_v", highest)
 
     # EN falls at the end of the window, and the plates must stay in range
     # after it too

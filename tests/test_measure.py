@@ -343,28 +343,39 @@ def test_startup_prints_figures(tmp_path, capsys):
     assert float(lines["vh_margin_v"]) == pytest.approx(-0.05, abs=1e-9)
     assert float(lines["vbb_plate_excursion_v"]) == pytest.approx(0.1, abs=1e-9)
     assert float(lines["vbb_plate_park_v"]) == pytest.approx(-0.2, abs=1e-9)
-    # from settling to the EN fall the rails only approach their targets
-    assert float(lines["vpp_settled_min_v"]) == pytest.approx(2.85, abs=1e-3)
-    assert float(lines["vpp_settled_max_v"]) == pytest.approx(3.0 * (1 - np.exp(-2.45 / 0.2)), abs=1e-4)
-    assert float(lines["vbb_settled_max_v"]) == pytest.approx(-0.85, abs=1e-3)
-    assert float(lines["vbb_settled_min_v"]) == pytest.approx(-1.0 * (1 - np.exp(-24.5)), abs=1e-4)
+    # from their first entry to the EN fall the rails only approach their targets
+    assert float(lines["vpp_entered_min_v"]) == pytest.approx(2.85, abs=1e-3)
+    assert float(lines["vpp_entered_max_v"]) == pytest.approx(3.0 * (1 - np.exp(-2.45 / 0.2)), abs=1e-4)
+    assert float(lines["vbb_entered_max_v"]) == pytest.approx(-0.85, abs=1e-3)
+    assert float(lines["vbb_entered_min_v"]) == pytest.approx(-1.0 * (1 - np.exp(-24.5)), abs=1e-4)
 
 
-def test_startup_overshoot_after_settling(tmp_path, capsys):
-    # VPP settles, then overshoots to 3.1 V between 1.0 and 1.2 us; VBB
-    # undershoots to -1.1 V between 1.5 and 1.6 us
+@pytest.mark.parametrize("overshoot", [0.25, 0.1], ids=["out", "in"])
+def test_startup_overshoot_after_first_entry(tmp_path, capsys, overshoot):
+    # VPP enters at 0.525 us and overshoots between 1.0 and 1.2 us; VBB
+    # enters at 0.39 us and undershoots by 0.1 V between 1.5 and 1.6 us
     time = np.linspace(0, 3e-6, 3001)
-    vpp = np.minimum(3.0 * (time - 50e-9) / 0.5e-6, 3.0) + 0.1 * ((time > 1.0e-6) & (time < 1.2e-6))
+    vpp = (np.minimum(3.0 * (time - 50e-9) / 0.5e-6, 3.0)
+           + overshoot * ((time > 1.0e-6) & (time < 1.2e-6)))
     vbb = np.maximum(-1.0 * (time - 50e-9) / 0.4e-6, -1.0) - 0.1 * ((time > 1.5e-6) & (time < 1.6e-6))
     write(tmp_path / "startup.dat", ["time", "vpp", "vbb"], [time, vpp, vbb])
     write_plates(tmp_path, time, vh=np.maximum(1.8, vpp), vpp=vpp)
     assert measure.main(["--folder", str(tmp_path), "startup", "--enable", "50e-9",
                          "--stop", "2.5e-6"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["vpp_settled_max_v"]) == pytest.approx(3.1, abs=1e-3)
-    assert float(lines["vpp_settled_min_v"]) == pytest.approx(2.85, abs=1e-3)
-    assert float(lines["vbb_settled_min_v"]) == pytest.approx(-1.1, abs=1e-3)
-    assert float(lines["vbb_settled_max_v"]) == pytest.approx(-0.85, abs=1e-3)
+    assert float(lines["vpp_entered_max_v"]) == pytest.approx(3.0 + overshoot, abs=1e-3)
+    assert float(lines["vpp_entered_min_v"]) == pytest.approx(2.85, abs=1e-3)
+    assert float(lines["vbb_entered_min_v"]) == pytest.approx(-1.1, abs=1e-3)
+    assert float(lines["vbb_entered_max_v"]) == pytest.approx(-0.85, abs=1e-3)
+    # settling counts from the last entry, after an overshoot out of the window
+    expected = 1.15 if overshoot > 0.2 else 0.475
+    assert float(lines["vpp_settle_us"]) == pytest.approx(expected, abs=2e-3)
+
+
+def test_first_entry_never_inside_fails():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.first_entry(time, 2.0 * np.ones_like(time), 2.85, 3.2, 0.0)
 
 
 def recycle_run(folder, current, vpp, vbb, supply=None):

@@ -52,8 +52,8 @@ rnph_b nph_b_src nph_b     100
 
 xdrv_p1  hi_a  lo_a  pb1  vdrv 0  plate_driver
 xdrv_p2  lo_a  hi_a  pb2  vdrv 0  plate_driver
-xdrv_n1  lo_a  hi_a  nb1  vdrv 0  plate_driver wp=18 wn=6
-xdrv_n2  hi_a  lo_a  nb2  vdrv 0  plate_driver wp=18 wn=6
+xdrv_n1  lo_a  hi_a  nb1  vdrv 0  plate_driver wp=18 wn=6 ldn=2.5
+xdrv_n2  hi_a  lo_a  nb2  vdrv 0  plate_driver wp=18 wn=6 ldn=2.5
 
 xls_chg1 ph_b  pcg1  vdd  vh   0  level_shift_hi
 xls_chg2 ph_a  pcg2  vdd  vh   0  level_shift_hi
