@@ -165,6 +165,8 @@ The recycling switch closes at least 0.5 ns after both final-stage gates of both
 
 The switch array is drawn by `layout/switch_array.py` with klayout.db and measures 290 x 305 um (88,395 um2). The four MIM capacitors take most of the area. The VPP switches with their switched n-wells and the VBB switches in one deep n-well sit on the left, with the recycling transmission gates between the capacitor pairs.
 
+Every figure from the extracted switch array sees flying capacitors about 4% larger than silicon will have them (3.7% at ss_cold, 4.7% at ff_hot). The kit's Magic technology file orders the MIM plane after metal4, so Magic adds the whole metal4-over-metal3 overlap across each MIM unit (52 fF on a 25 x 25 um unit) to the device itself. An extraction with the plane ordered correctly (`make mim-check`, outside CI) changed the VPP pump current at ss_cold by 0.4% and start-up settling by under 1% (design notes, section 8).
+
 ![Switch array](switch_array.png)
 
 ## 9 Plots

@@ -2,7 +2,7 @@
 
 ## 1 Failures met and their fixes
 
-Each failure met while designing is listed below with its cause and fix. Figures are from single-bench runs, on the schematic until the switch array was drawn and on its extraction after.
+Each failure met while designing is listed below with its cause and fix. Figures are from single-bench runs, on the schematic until the switch array was drawn and on its extraction after (every other block on its schematic).
 
 | Block | Failure | Cause | Fix |
 |---|---|---|---|
@@ -33,6 +33,11 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
 | regulate at tt | VPP climbed in bursts to 3.149 V and its ripple reached 154.5 mV, with the comparator reporting VPP below target at 17, 32 and 41 mV of overdrive at its inputs in 3 of 26 decisions | the comparator's internal nodes, saved in a rerun, showed its latch resolving the wrong way amid step-to-step ringing of the trapezoidal rule at the default reltol of 1e-3; the gear method at that reltol still erred once in 26, so the step control, not the method, was at fault; the comparator block benches, at reltol 1e-4, decide correctly | top-level decks run at reltol 3e-4: every decision right, ripple 84.7 mV, mean VPP 3.016 V, about 25% more CPU time; 1e-4 gave the same figures at 1.9 times the time; the standby preset moved to 2.972 V to keep its transfers apart |
 | model bench, pump characterisation | at tt the switch array driven by 100 ohm pulse sources with 13 ns plate edges delivered 19.9 pC a transfer into 2.8 V and 8.6 pC into 3.2 V, about 15% less near 3.0 V than a transfer of the generator's start-up | the generator's plate drivers switch a bottom plate in about 1 ns, and the slow source edges lose charge | the pump deck drives the switch array through the real plate drivers and level shifters; 23.5 and 11.6 pC, and the model's VPP settling agrees with the transistors within 1.3% at the three corners |
+| recycle bench | the rail correction removed 1.72 pC a cycle (15.7%) from the charge with recycling, and a plain average of the same windows gave 0.989 against the corrected 0.850 | the rails were preset to 3.457 V and -1.685 V, the free-running levels of the first cut, while this design runs free at 3.515 V and -1.722 V, so the windows charged the rails | rails preset to the levels of a 4 us run of this design; the correction is 1.07% (on) and 0.25% (off) of each window, and the measurement fails beyond 2% |
+| model bench, start-up crossings | the model reached 2.0 V 42% later than the transistors at tt, and 2.5 V 15% later | the precharge was a resistor fitted at 1 - 1/e, too slow near VDD, the model's clock rose 12.5 ns after the benches' clock, and each transfer was a step | precharge as a saturated switch with its on-resistance, clock in phase with the benches, each transfer delivered with its own time constant from the pump deck; 0.5% at 2.0 V at tt |
+| model bench, start-up crossings | after the row above the model reached 2.85 V 6.8% early at tt | the 11.5 pF VH reservoir joins VPP once VPP is above VDD, and the model's rail was 200 pF | the precharge deck measures the reservoir on VPP and the model adds it above VDD; 0.4% |
+| startup at ss_cold | the VBB top plate went 0.299 V below VBB at the first VBB transfer | with VBB near ground the output switch has only VDD of gate drive and its shifter is at its slowest; its gate had reached 1.13 V when the bottom plate had already fallen 0.28 V | the VBB drivers' pull-down turns on later (starved length 2.5 um against 2 um); -0.182 V at ss_cold, -0.221 V at tt and -0.255 V at ff_hot in startup with the followers of the next row |
+| startup at ff_hot | the VPP top plate stood 0.278 V above its n-well at the first transfer | the first transfer dumps a top plate at about 2 VDD into VPP at 1.87 V, and the 8 um well follower let the well lag the plate | followers of 12 um, drawn as two 6 um fingers; 0.212, 0.208 and 0.238 V at tt, ss_cold and ff_hot in startup; a single 12 um finger shorted the well strap to the output switch's VPP strap in LVS |
 
 ## 2 Top-level benches
 
@@ -106,7 +111,7 @@ The time of each run is listed below, read from the run folders of `.ci/run` at 
 
 That `.ci/run` took 118.3 CPU-minutes of user time and 1.1 of system time (119.4 in all) and 26.9 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. A second clean-clone run at commit d0de898, after changes to the docs and to the testbenches' structure only, gave the same value on every row in 117.3 CPU-minutes (116.2 user, 1.0 system) and 24.3 minutes, alone on the machine. The run before the model, the sequencer benches, the faults and the tighter reltol took 51.5 CPU-minutes, and the first whole check 240.
 
-The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. That is about 55 fF for each 25 um unit, which may be Magic counting the MIM area a second time; it was not traced. The simulated flying capacitors are therefore about 5% larger than drawn.
+The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. Section 8 traces it to Magic's technology file.
 
 ## 7 Planted faults
 
@@ -120,3 +125,33 @@ Each planted fault is a patch in `tests/faults/`, applied by `signoff run` to a 
 | skipped_dead_slot | negation of cmp_clk lost in the sequencer's dead-slot condition | row logic_bench (sequencer_sim) | 660,785 failures, against 0 | caught, 660,785 failures |
 
 The model fault works because the model's pump deck instantiates its own shifters on VH, so only the top netlist carries the slip. The comparator benches find the trip on the first output edge either way, so that an inverted comparator still yields a trip point and fails its hold check instead of voiding the run.
+
+## 8 MIM capacitance in the extraction
+
+The kit's Magic technology file orders the MIM cap plane (capm) after metal4, so capm never shields metal3 from metal4. Across every MIM unit Magic therefore extracts the whole metal4-over-metal3 overlap (84 aF/um2, 52.4 fF on a 25 x 25 um unit) between the two plates, on top of the MIM device itself. Every extracted figure of the generator sees flying capacitors larger than silicon will have them: 4.14% at tt, 3.69% at ss_cold and 4.70% at ff_hot, from the kit's cap_mim_m3_1 parameters (hand calculation). The same holds for any MIM capacitor of a block that is drawn later. Sign-off keeps Magic's extraction, because signoff refuses an extracted netlist that holds less than half of Magic's wiring capacitance.
+
+`make mim-check` (outside CI) serves as the own check. `scripts/mim_check.py` copies the kit's technology file under `build/mim_check/` with the cap plane ordered right after metal3, extracts the switch array with it and with the kit's file under the settings that signoff uses (capacitance only), checks that both netlists hold the same devices, and prints the plate-to-plate capacitance. The pump bench and the startup bench at ss_cold then run on the corrected netlist through `signoff/variants/mim_corrected.toml`, which gives it under the key `netlist`. That configuration sits outside `signoff/` so that CI's sign-off of every configuration there does not take it in, since it names only two benches. The figures below are from `make mim-check` in the work tree on 2026-12-23, on the switch array before its well followers were widened (section 1).
+
+The plate-to-plate capacitance beside each MIM device is listed below.
+
+| Capacitor | Units | Magic, as in sign-off (fF) | Corrected (fF) | Removed per unit (fF) |
+|---|---|---|---|---|
+| VPP 1 and 2, each | 24 | 1449.9 | 192.1 | 52.4 |
+| VBB 1 and 2, each | 16 | 991.7 | 153.2 | 52.4 |
+
+The whole wiring capacitance falls from 6791.9 fF to 2602.9 fF. The capacitance that remains between the plates (8.0 and 9.6 fF a unit) includes the routing outside the units, and the real overlap inside a unit was not separated from it.
+
+The figures at ss_cold on both netlists are listed below, with every other block on its schematic.
+
+| Figure | Magic | Corrected | Limit |
+|---|---|---|---|
+| VPP pump current into 3.0 V (uA) | 191.6 | 190.8 | at least 100 |
+| VBB pump current (uA) | 308.8 | 300.3 | none |
+| vpp_settle (us) | 0.609 | 0.613 | at most 5 |
+| vbb_settle (us) | 0.454 | 0.456 | at most 5 |
+| VPP top plate over its well in start-up (V) | 0.231 | 0.230 | at most 0.3 |
+| lowest VBB top plate from VBB in start-up (V) | -0.299 | -0.298 | at least -0.3 |
+| lowest VBB top plate from VBB after EN falls (V) | 0.171 | -0.055 | at least -0.3 |
+| highest bottom plate over VDRV after EN falls (V) | 0.000 | 0.152 | at most 0.3 |
+
+The double count changes the pump current by 0.4% and settling by under 1%. The park figures after EN falls moved the most and stay inside their limits. No tt or ff_hot run and no mismatch sample were made on the corrected netlist.
