@@ -19,17 +19,25 @@ xrl3  nl2  nl3  VSS  sky130_fd_pr__res_xhigh_po_1p41 l=141
 xrl4  nl3  nl4  VSS  sky130_fd_pr__res_xhigh_po_1p41 l=141
 xrl5  nl4  VBB  VSS  sky130_fd_pr__res_xhigh_po_1p41 l=141
 
-* speed-up capacitors, 5 : 6
-xcu1  VREF FB   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcu2  VREF FB   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcu3  VREF FB   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcu4  VREF FB   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcu5  VREF FB   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcl1  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcl2  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcl3  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcl4  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcl5  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcl6  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* ----------------------------------------------------------------------------
+* Speed-up capacitors
+* ----------------------------------------------------------------------------
+* Top plates sit on the tap and bottom plates (metal 3) on VREF or VBB. The
+* VBB side is trimmed above 6/11 to feed the string's capacitance to substrate
+* and the comparator input, taken at the mean of the high and low cap
+* corners.
+
+* 10.8 pF in all, because comparator_p kicks about 30 fC into the tap
+xcu1  FB   VREF sky130_fd_pr__cap_mim_m3_1 w=21.855 l=21.855  $ 4.84 pF in five
+xcu2  FB   VREF sky130_fd_pr__cap_mim_m3_1 w=21.855 l=21.855
+xcu3  FB   VREF sky130_fd_pr__cap_mim_m3_1 w=21.855 l=21.855
+xcu4  FB   VREF sky130_fd_pr__cap_mim_m3_1 w=21.855 l=21.855
+xcu5  FB   VREF sky130_fd_pr__cap_mim_m3_1 w=21.855 l=21.855
+xcl1  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115  $ 5.95 pF in six, 6/11 plus 63 fF
+xcl2  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
+xcl3  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
+xcl4  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
+xcl5  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
+xcl6  FB   VBB  sky130_fd_pr__cap_mim_m3_1 w=22.115 l=22.115
 
 .ends divider_vbb
