@@ -97,10 +97,10 @@ $(DATASHEET)/logs/%.log: build/sequencer.spice build/gds/switch_array.gds $(CONF
 	mv $@.part $@
 
 # ----------------------------------------------------------------------------
-# Block benches at the crossed corners, outside CI
+# Block benches, regulate and startup at the crossed corners, outside CI
 # ----------------------------------------------------------------------------
 
-crossings: sequencer
+crossings: sequencer build/gds/switch_array.gds
 	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
 
 # ----------------------------------------------------------------------------

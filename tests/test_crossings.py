@@ -32,13 +32,62 @@ def test_four_crossed_corners_only():
     assert "include" not in config
 
 
-def test_block_benches_and_their_rows_only():
+def original():
+    with open(os.path.join(ROOT, "signoff/whalepump.toml"), "rb") as handle:
+        config = tomllib.load(handle)
+    with open(os.path.join(ROOT, config["include"]), "rb") as handle:
+        limits = tomllib.load(handle)
+    return config, limits
+
+
+def test_block_and_top_level_benches_and_their_rows_only():
     config, benches = generated()
-    assert benches and all(bench["deck"].startswith("benches/blocks/")
-                           for bench in config["bench"])
-    assert "regulate" not in benches
+    for bench in config["bench"]:
+        assert (bench["deck"].startswith("benches/blocks/")
+                or bench["name"] in crossings.TOP_BENCHES)
+    assert "regulate" in benches and "startup" in benches
+    assert "standby" not in benches and "recycle" not in benches
     for row in config["spec"]:
         assert row["figure"].split(".")[0] in benches
+
+
+def test_top_level_benches_keep_their_scripts():
+    config, _ = generated()
+    source, _ = original()
+    kept = {bench["name"]: bench for bench in config["bench"]}
+    for bench in source["bench"]:
+        if bench["name"] in crossings.TOP_BENCHES:
+            assert kept[bench["name"]] == bench
+
+
+def test_locked_rows_held_at_every_corner_without_samples():
+    config, _ = generated()
+    _, limits = original()
+    rows = {row["name"]: row for row in config["spec"]}
+    for name in ("vpp_low", "vpp_high", "vbb_low", "vbb_high", "vpp_mean",
+                 "vbb_mean", "vpp_settle", "vbb_settle"):
+        assert name in rows
+        assert not {"corners", "samples", "reason"} & rows[name].keys()
+    for row in limits["spec"]:
+        if row["name"] in rows:
+            for key in ("figure", "min", "max", "stretch"):
+                assert rows[row["name"]].get(key) == row.get(key)
+
+
+def test_rows_at_named_corners_left_out():
+    config, _ = generated()
+    names = {row["name"] for row in config["spec"]}
+    assert not {"idd_fast", "vpp_mean_typ", "vbb_mean_typ"} & names
+
+
+def test_crossing_row():
+    locked = ["tt", "ss_cold", "ff_hot"]
+    row = {"name": "a", "figure": "b.c", "max": 1, "samples": 6,
+           "corners": ["ff_hot", "tt", "ss_cold"], "reason": "every corner"}
+    assert crossings.crossing_row(row, locked) == {"name": "a", "figure": "b.c", "max": 1}
+    assert crossings.crossing_row(dict(row, corners=["tt"]), locked) is None
+    assert crossings.crossing_row({"name": "a", "figure": "b.c", "min": 0}, locked) == {
+        "name": "a", "figure": "b.c", "min": 0}
 
 
 def test_library_kept():
