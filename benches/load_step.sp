@@ -24,6 +24,22 @@ Ivbb_step  0    vbb  pwl(0 50u 1u 50u 1.01u 0 2u 0 2.01u 50u)
 * rails just beyond target, as in the regulate bench
 .ic v(vpp)=3.02 v(vbb)=-1.02 v(xdut.vh)=3.02
 
+* divider strings at their DC levels for the preset rails
+* From a zero guess the operating-point search can drive a res_xhigh_po body
+* out of range, which voids the run.
+.nodeset v(xdut.xdiv_p.nu1)=2.8187 v(xdut.xdiv_p.nu2)=2.6173
++ v(xdut.xdiv_p.nu3)=2.4160 v(xdut.xdiv_p.nu4)=2.2147
++ v(xdut.xdiv_p.nu5)=2.0133 v(xdut.xdiv_p.nu6)=1.8120
++ v(xdut.xdiv_p.nu7)=1.6107 v(xdut.xdiv_p.nu8)=1.4093 v(xdut.fb_p)=1.2080
++ v(xdut.xdiv_p.nl1)=1.0067 v(xdut.xdiv_p.nl2)=0.8053
++ v(xdut.xdiv_p.nl3)=0.6040 v(xdut.xdiv_p.nl4)=0.4027
++ v(xdut.xdiv_p.nl5)=0.2013
+.nodeset v(xdut.xdiv_n.nu1)=0.9982 v(xdut.xdiv_n.nu2)=0.7964
++ v(xdut.xdiv_n.nu3)=0.5945 v(xdut.xdiv_n.nu4)=0.3927
++ v(xdut.xdiv_n.nu5)=0.1909 v(xdut.fb_n)=-0.0109 v(xdut.xdiv_n.nl1)=-0.2127
++ v(xdut.xdiv_n.nl2)=-0.4145 v(xdut.xdiv_n.nl3)=-0.6164
++ v(xdut.xdiv_n.nl4)=-0.8182
+
 .control
 set num_threads=1
 save vpp vbb

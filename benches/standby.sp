@@ -20,6 +20,22 @@ Rregoff regoff_src reg_off  100
 * transfer of each rail with idle stretches between them.
 .ic v(vpp)=2.972 v(vbb)=-0.955 v(xdut.vh)=2.972
 
+* divider strings at their DC levels for the preset rails
+* From a zero guess the operating-point search can drive a res_xhigh_po body
+* out of range, which voids the run.
+.nodeset v(xdut.xdiv_p.nu1)=2.7739 v(xdut.xdiv_p.nu2)=2.5757
++ v(xdut.xdiv_p.nu3)=2.3776 v(xdut.xdiv_p.nu4)=2.1795
++ v(xdut.xdiv_p.nu5)=1.9813 v(xdut.xdiv_p.nu6)=1.7832
++ v(xdut.xdiv_p.nu7)=1.5851 v(xdut.xdiv_p.nu8)=1.3869 v(xdut.fb_p)=1.1888
++ v(xdut.xdiv_p.nl1)=0.9907 v(xdut.xdiv_p.nl2)=0.7925
++ v(xdut.xdiv_p.nl3)=0.5944 v(xdut.xdiv_p.nl4)=0.3963
++ v(xdut.xdiv_p.nl5)=0.1981
+.nodeset v(xdut.xdiv_n.nu1)=1.0041 v(xdut.xdiv_n.nu2)=0.8082
++ v(xdut.xdiv_n.nu3)=0.6123 v(xdut.xdiv_n.nu4)=0.4164
++ v(xdut.xdiv_n.nu5)=0.2205 v(xdut.fb_n)=0.0245 v(xdut.xdiv_n.nl1)=-0.1714
++ v(xdut.xdiv_n.nl2)=-0.3673 v(xdut.xdiv_n.nl3)=-0.5632
++ v(xdut.xdiv_n.nl4)=-0.7591
+
 .control
 set num_threads=1
 save vpp vbb vdd i(vvdd) i(vvdrv) xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out2

@@ -11,7 +11,8 @@ rvdd  vdd_src  vdd  1
 vref  vref_src 0  {vref}
 rref  vref_src vref 1k
 
-* rails ramp in 0.5 us from 100 ns; the op run sets them at the final level
+* rails ramp in 0.5 us from 100 ns, and the operating point is taken with
+* them at their final levels
 .param vpp_start = 0
 .param vbb_start = 0
 vvpp  vpp_src  0  pwl(0 {vpp_start} 100n {vpp_start} 600n 3.0)

@@ -18,6 +18,20 @@ Rregoff regoff_src reg_off  100
 
 .ic v(vpp)=0 v(vbb)=0 v(xdut.vh)={vdd} v(xdut.fb_p)=0
 
+* divider strings at their DC levels for the preset rails
+* From a zero guess the operating-point search can drive a res_xhigh_po body
+* out of range, which voids the run.
+.nodeset v(xdut.xdiv_p.nu1)=0 v(xdut.xdiv_p.nu2)=0 v(xdut.xdiv_p.nu3)=0
++ v(xdut.xdiv_p.nu4)=0 v(xdut.xdiv_p.nu5)=0 v(xdut.xdiv_p.nu6)=0
++ v(xdut.xdiv_p.nu7)=0 v(xdut.xdiv_p.nu8)=0 v(xdut.xdiv_p.nl1)=0
++ v(xdut.xdiv_p.nl2)=0 v(xdut.xdiv_p.nl3)=0 v(xdut.xdiv_p.nl4)=0
++ v(xdut.xdiv_p.nl5)=0
+.nodeset v(xdut.xdiv_n.nu1)=1.0909 v(xdut.xdiv_n.nu2)=0.9818
++ v(xdut.xdiv_n.nu3)=0.8727 v(xdut.xdiv_n.nu4)=0.7636
++ v(xdut.xdiv_n.nu5)=0.6545 v(xdut.fb_n)=0.5455 v(xdut.xdiv_n.nl1)=0.4364
++ v(xdut.xdiv_n.nl2)=0.3273 v(xdut.xdiv_n.nl3)=0.2182
++ v(xdut.xdiv_n.nl4)=0.1091
+
 .control
 set num_threads=1
 save vpp vbb
