@@ -111,10 +111,10 @@ $(DATASHEET)/logs/%.log: build/sequencer.spice build/gds/switch_array.gds $(CONF
 	mv $@.part $@
 
 # ----------------------------------------------------------------------------
-# Block benches at the crossed corners, outside CI
+# Block benches, regulate and startup at the crossed corners, outside CI
 # ----------------------------------------------------------------------------
 
-crossings: sequencer | setup
+crossings: sequencer build/gds/switch_array.gds | setup
 	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
 
 # ----------------------------------------------------------------------------
