@@ -70,18 +70,18 @@ Xq_core qmid qmid qmid qmid qpt1 qpt2 qnt1 qnt2 qpw1 qpw2
 * divider strings at their DC levels for the preset rails
 * From a zero guess the operating-point search can drive a res_xhigh_po body
 * out of range, which voids the run.
-.nodeset v(xdut.xdiv_p.nu1)=3.2265 v(xdut.xdiv_p.nu2)=2.9961
-+ v(xdut.xdiv_p.nu3)=2.7656 v(xdut.xdiv_p.nu4)=2.5351
-+ v(xdut.xdiv_p.nu5)=2.3047 v(xdut.xdiv_p.nu6)=2.0742
-+ v(xdut.xdiv_p.nu7)=1.8437 v(xdut.xdiv_p.nu8)=1.6133 v(xdut.fb_p)=1.3828
-+ v(xdut.xdiv_p.nl1)=1.1523 v(xdut.xdiv_p.nl2)=0.9219
-+ v(xdut.xdiv_p.nl3)=0.6914 v(xdut.xdiv_p.nl4)=0.4609
-+ v(xdut.xdiv_p.nl5)=0.2305
-.nodeset v(xdut.xdiv_n.nu1)=0.9377 v(xdut.xdiv_n.nu2)=0.6755
-+ v(xdut.xdiv_n.nu3)=0.4132 v(xdut.xdiv_n.nu4)=0.1509
-+ v(xdut.xdiv_n.nu5)=-0.1114 v(xdut.fb_n)=-0.3736 v(xdut.xdiv_n.nl1)=-0.6359
-+ v(xdut.xdiv_n.nl2)=-0.8982 v(xdut.xdiv_n.nl3)=-1.1605
-+ v(xdut.xdiv_n.nl4)=-1.4227
+.nodeset v(xdut.xdiv_p.nu1)=3.2807 v(xdut.xdiv_p.nu2)=3.0463
++ v(xdut.xdiv_p.nu3)=2.8120 v(xdut.xdiv_p.nu4)=2.5777
++ v(xdut.xdiv_p.nu5)=2.3433 v(xdut.xdiv_p.nu6)=2.1090
++ v(xdut.xdiv_p.nu7)=1.8747 v(xdut.xdiv_p.nu8)=1.6403 v(xdut.fb_p)=1.4060
++ v(xdut.xdiv_p.nl1)=1.1717 v(xdut.xdiv_p.nl2)=0.9373
++ v(xdut.xdiv_p.nl3)=0.7030 v(xdut.xdiv_p.nl4)=0.4687
++ v(xdut.xdiv_p.nl5)=0.2343
+.nodeset v(xdut.xdiv_n.nu1)=0.9344 v(xdut.xdiv_n.nu2)=0.6687
++ v(xdut.xdiv_n.nu3)=0.4031 v(xdut.xdiv_n.nu4)=0.1375
++ v(xdut.xdiv_n.nu5)=-0.1282 v(xdut.fb_n)=-0.3938 v(xdut.xdiv_n.nl1)=-0.6595
++ v(xdut.xdiv_n.nl2)=-0.9251 v(xdut.xdiv_n.nl3)=-1.1907
++ v(xdut.xdiv_n.nl4)=-1.4564
 
 .control
 set num_threads=1

@@ -48,13 +48,17 @@ module whalepump_model (
 
   localparam real C_RAIL = 200e-12;
 
-  real r_precharge = 100.0;    // VDD to VPP near VDD
+  real r_precharge = 100.0;    // VDD to VPP near VDD, on-resistance
   real i_precharge = 5e-3;     // VDD to VPP while VPP is low
   real c_boost     = 11e-12;   // VH reservoir, on VPP once VPP is above VDD
   real r_div_vpp   = 3.0e6;    // VPP sense string
   real r_div_vbb   = 2.2e6;    // VREF to VBB sense string
   real k_div_vpp   = 0.4;      // VPP tap ratio
   real k_div_vbb   = 6.0 / 11; // VBB tap ratio, from VREF
+  real fast_vpp    = 1.0;      // VPP tap's fast ratio over its DC ratio
+  real fast_vbb    = 1.0;
+  real tau_div_vpp = 1e-6;     // time in which the tap settles to its DC ratio
+  real tau_div_vbb = 1e-6;
   real offset_vpp  = 0.0;      // comparator_n, at its inputs
   real offset_vbb  = 0.0;      // comparator_p, at its inputs
   real delay_vpp   = 1.0;      // ns from cmp_clk to a decision
@@ -68,6 +72,10 @@ module whalepump_model (
     r_div_vbb   = plusarg_real("r_div_vbb", r_div_vbb);
     k_div_vpp   = plusarg_real("k_div_vpp", k_div_vpp);
     k_div_vbb   = plusarg_real("k_div_vbb", k_div_vbb);
+    fast_vpp    = plusarg_real("fast_vpp", fast_vpp);
+    fast_vbb    = plusarg_real("fast_vbb", fast_vbb);
+    tau_div_vpp = plusarg_real("tau_div_vpp", tau_div_vpp);
+    tau_div_vbb = plusarg_real("tau_div_vbb", tau_div_vbb);
     offset_vpp  = plusarg_real("offset_vpp", offset_vpp);
     offset_vbb  = plusarg_real("offset_vbb", offset_vbb);
     delay_vpp   = plusarg_real("delay_vpp", delay_vpp);
@@ -90,8 +98,9 @@ module whalepump_model (
   // Rails
   // --------------------------------------------------------------------------
   // Loads and sense strings discharge the rails continuously. While VPP is
-  // below VDD the precharge switch pulls it up, at its saturated current down
-  // to the knee i_precharge r_precharge below VDD and as a resistor above.
+  // below VDD the precharge switch pulls it up as a square-law device: its
+  // saturated current while VDD - VPP exceeds vdsat = 2 i_precharge r_precharge,
+  // and i_sat (2x - x^2), x = (VDD - VPP) / vdsat, in the triode region.
   // Above VDD the boosted supply's reservoir hangs on VPP as well.
   // Each transfer's step reaches the rail with the transfer's own time
   // constant, so the rails are advanced every 2.5 ns as well as on events.
@@ -100,21 +109,30 @@ module whalepump_model (
   real vpp_pending = 0.0;
   real vbb_pending = 0.0;
 
+  // rail levels as the divider strings have settled to them
+  real vpp_slow = 0.0;
+  real vbb_slow = 0.0;
+
   initial begin
     vpp = 0.0;
     vbb = 0.0;
   end
 
   function automatic real precharged(input real v, input real dt);
-    real knee, t_knee;
-    knee = vdd - i_precharge * r_precharge;
+    real vdsat, knee, t_knee, x, u;
+    vdsat = 2.0 * i_precharge * r_precharge;
+    knee  = vdd - vdsat;
     if (v < knee) begin
       t_knee = (knee - v) * C_RAIL / i_precharge;
       if (dt <= t_knee) return v + i_precharge * dt / C_RAIL;
       v  = knee;
       dt = dt - t_knee;
     end
-    return vdd - (vdd - v) * $exp(-dt / (r_precharge * C_RAIL));
+    // triode, i = i_sat (2x - x^2) with x = (vdd - v) / vdsat, solved exactly
+    x = (vdd - v) / vdsat;
+    if (x <= 0.0) return v;
+    u = $ln(x / (2.0 - x)) - 2.0 * i_precharge * dt / (vdsat * C_RAIL);
+    return vdd - vdsat * 2.0 / (1.0 + $exp(-u));
   endfunction
 
   function automatic real c_vpp;
@@ -129,6 +147,8 @@ module whalepump_model (
     if (vpp < vdd) vpp = precharged(vpp, dt);
     vpp = vpp - (i_vpp + vpp / r_div_vpp) * dt / c_vpp();
     vbb = vbb + (i_vbb + (vref - vbb) / r_div_vbb) * dt / C_RAIL;
+    vpp_slow = vpp - (vpp - vpp_slow) * $exp(-dt / tau_div_vpp);
+    vbb_slow = vbb - (vbb - vbb_slow) * $exp(-dt / tau_div_vbb);
     part = vpp_pending * (1.0 - $exp(-dt / pump_vpp.tau(vpp)));
     vpp = vpp + part;
     vpp_pending = vpp_pending - part;
@@ -159,13 +179,16 @@ module whalepump_model (
   // Comparators
   // --------------------------------------------------------------------------
   // Each decides its delay after cmp_clk rises and holds through the reset.
+  // A divider tap follows a rail change at once with its fast ratio and
+  // reaches its DC ratio with the string's time constant:
+  //   tap = k (v_slow + fast (v - v_slow)),  v_slow lagging v by tau_div.
 
   real tap_vpp, tap_vbb;
 
   always @(posedge cmp_clk) begin
     advance();
-    tap_vpp = k_div_vpp * vpp;
-    tap_vbb = vref - k_div_vbb * (vref - vbb);
+    tap_vpp = k_div_vpp * (vpp_slow + fast_vpp * (vpp - vpp_slow));
+    tap_vbb = vref - k_div_vbb * (vref - vbb_slow - fast_vbb * (vbb - vbb_slow));
     fork
       #(delay_vpp) vpp_high = tap_vpp > vref + offset_vpp;
       #(delay_vbb) vbb_low  = tap_vbb < -offset_vbb;

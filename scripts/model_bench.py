@@ -38,6 +38,7 @@ BLOCK_DECKS = {
     "comparator_n": "benches/blocks/comparator_n_block.sp",
     "comparator_p": "benches/blocks/comparator_p_block.sp",
     "divider":      "benches/blocks/divider_block.sp",
+    "divider_ramp": "benches/blocks/divider_ramp.sp",
 }
 STARTUP_DECK = "benches/model/startup.sp"
 MODEL_SOURCES = ["model/whalepump_model_tb.sv", "model/whalepump_model.sv",
@@ -107,6 +108,33 @@ def need(figures, name, block):
 
 TRANSFER_WINDOW = (500e-9, 550e-9)   # one phase-A transfer of pump_levels
 
+# divider_ramp: rails ramped from zero in 0.5 us, tap errors read after it
+RAMP_TIME = 0.5e-6
+RAMP_READINGS = {"100ns": 0.1e-6, "300ns": 0.3e-6, "1us": 1e-6, "3us": 3e-6}
+
+
+def divider_lag(errors):
+    """Fast ratio over DC ratio and time constant of a divider tap.
+
+    errors maps the time after the ramp to the tap's relative error. A tap
+    that follows a change with its fast ratio and settles to its DC ratio with
+    one time constant tau leaves, after a ramp of length T, the error
+    A exp(-t / tau) with A = (fast - 1) tau (1 - exp(-T / tau)) / T. A and tau
+    are fitted by least squares over a fixed grid of tau.
+    """
+    times = np.array(sorted(errors))
+    values = np.array([errors[t] for t in times])
+    best = None
+    for tau in np.geomspace(20e-9, 30e-6, 400):
+        shape = np.exp(-times / tau)
+        amplitude = float(values @ shape / (shape @ shape))
+        residual = float(np.sum((values - amplitude * shape) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, amplitude, tau)
+    _, amplitude, tau = best
+    fast = 1.0 + amplitude * RAMP_TIME / (tau * (1.0 - np.exp(-RAMP_TIME / tau)))
+    return fast, float(tau)
+
 
 def transfer_time_constant(path, name, start, stop):
     """Time from the start of a transfer until 1 - 1/e of its charge has moved."""
@@ -146,6 +174,12 @@ def model_parameters(blocks, vdd, vref, folder):
     parameters["r_div_vbb"] = (vref + 1.0) / (need(divider, "i_vbb_ua", "divider") * 1e-6)
     parameters["k_div_vpp"] = need(divider, "fb_vpp_v", "divider") / 3.0
     parameters["k_div_vbb"] = (vref - need(divider, "fb_vbb_v", "divider")) / (vref + 1.0)
+
+    ramp = blocks["divider_ramp"]
+    for rail in ("vpp", "vbb"):
+        errors = {time: 1e-2 * need(ramp, f"{rail}_error_{label}_pct", "divider_ramp")
+                  for label, time in RAMP_READINGS.items()}
+        parameters[f"fast_{rail}"], parameters[f"tau_div_{rail}"] = divider_lag(errors)
 
     parameters["offset_vpp"] = need(blocks["comparator_n"], "offset_mv", "comparator_n") * 1e-3
     parameters["offset_vbb"] = need(blocks["comparator_p"], "offset_mv", "comparator_p") * 1e-3
@@ -231,6 +265,9 @@ def span_figures(parameters):
     figures["precharge_ohm"] = parameters["r_precharge"]
     figures["precharge_ma"] = parameters["i_precharge"] * 1e3
     figures["boost_pf"] = parameters["c_boost"] * 1e12
+    for rail in ("vpp", "vbb"):
+        figures[f"{rail}_tap_fast_pct"] = 100 * (parameters[f"fast_{rail}"] - 1)
+        figures[f"{rail}_tap_tau_us"] = 1e6 * parameters[f"tau_div_{rail}"]
     figures["vpp_tau_ns"] = parameters[f"vpp_tau_{LEVELS - 1}"] * 1e9
     figures["vbb_tau_ns"] = parameters[f"vbb_tau_{LEVELS - 1}"] * 1e9
     figures["vpp_trip_v"] = (parameters["vref"] + parameters["offset_vpp"]) / parameters["k_div_vpp"]

@@ -33,6 +33,9 @@ def ideal_parameters():
         parameters[f"vbb_charge_{k}"] = 20e-12 * (-0.3 * k + 1.8)
         parameters[f"vpp_tau_{k}"] = 4e-9
         parameters[f"vbb_tau_{k}"] = 3e-9
+    for rail in ("vpp", "vbb"):
+        parameters[f"fast_{rail}"] = 1.0
+        parameters[f"tau_div_{rail}"] = 1e-6
     return parameters
 
 
@@ -71,7 +74,12 @@ def block_figures():
         "divider": {"i_vpp_ua": 1.0, "i_vbb_ua": 1.1, "fb_vpp_v": 1.2, "fb_vbb_v": 0.0},
         "comparator_n": {"offset_mv": -0.5, "delay_ns": 0.7},
         "comparator_p": {"offset_mv": 0.7, "delay_ns": 1.7},
+        "divider_ramp": {},
     }
+    for label, time in model_bench.RAMP_READINGS.items():
+        # VPP tap 2% low at the ramp's end, settling in 2 us; VBB tap exact
+        blocks["divider_ramp"][f"vpp_error_{label}_pct"] = -2.0 * np.exp(-time / 2e-6)
+        blocks["divider_ramp"][f"vbb_error_{label}_pct"] = 0.0
     for k in range(model_bench.LEVELS):
         blocks["pump_levels"].update({f"level_vpp_{k}": 1.6 + 0.4 * k, f"q_vpp_pc_{k}": 40 - 7 * k,
                                       f"q_vh_pc_{k}": 1.0, f"level_vbb_{k}": -0.3 * k,
@@ -92,12 +100,28 @@ def test_model_parameters_from_block_figures(tmp_path):
     assert parameters["delay_vbb"] == pytest.approx(1.7)
     assert parameters["i_precharge"] == pytest.approx(5e-3)
     assert parameters["c_boost"] == pytest.approx(11e-12)
+    assert parameters["tau_div_vpp"] == pytest.approx(2e-6, rel=0.02)
+    ramp = 0.5e-6 / (2e-6 * (1 - np.exp(-0.25)))
+    assert parameters["fast_vpp"] == pytest.approx(1 - 0.02 * ramp, rel=1e-3)
+    assert parameters["fast_vbb"] == pytest.approx(1.0)
     # 1 - 1/e of an exponential transfer has moved after one time constant
     assert parameters["vpp_tau_2"] == pytest.approx(4e-9, abs=0.1e-9)
     assert parameters["vbb_tau_0"] == pytest.approx(2e-9, abs=0.1e-9)
     del blocks["comparator_p"]["delay_ns"]
     with pytest.raises(model_bench.BenchError):
         model_bench.model_parameters(blocks, 1.8, 1.2, str(tmp_path))
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0], ids=["high", "low"])
+def test_divider_lag_of_a_known_tap(sign):
+    # a tap whose fast ratio is 3% off its DC ratio, settling in 0.8 us
+    tau, fast = 0.8e-6, 1 + sign * 0.03
+    amplitude = (fast - 1) * tau * (1 - np.exp(-0.5e-6 / tau)) / 0.5e-6
+    errors = {time: amplitude * np.exp(-time / tau)
+              for time in model_bench.RAMP_READINGS.values()}
+    fitted_fast, fitted_tau = model_bench.divider_lag(errors)
+    assert fitted_tau == pytest.approx(tau, rel=0.02)
+    assert fitted_fast == pytest.approx(fast, abs=5e-4)
 
 
 def test_model_parameters_need_the_transfer_records(tmp_path):
