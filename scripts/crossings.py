@@ -21,6 +21,11 @@ import tomllib
 
 TOP_BENCHES = ["regulate", "startup"]
 
+# At 1.9 V with high passives VPP transfers only every 450 ns or so, and the
+# 1.4 us regulate run holds too few transfers after 0.3 us; the crossings run
+# a copy of the deck 1 us longer.
+LONGER = {"regulate": (("tran 3n 1.4u", "tran 3n 2.4u"), ("--stop 1.4e-6", "--stop 2.4e-6"))}
+
 CORNERS = [
     {"name": "ss_cold_high_vdd", "process": "ss", "vdd": 1.9, "temp": -40,
      "res": "high", "cap": "high"},
@@ -66,8 +71,21 @@ def crossing_row(row, locked_corners):
     return {key: value for key, value in row.items() if key not in dropped}
 
 
-def crossing_config(config_path):
-    """Text of the crossing configuration and the names of its benches."""
+def longer_bench(bench, out):
+    """The bench with a longer copy of its deck, and that copy's text."""
+    (old_tran, new_tran), (old_stop, new_stop) = LONGER[bench["name"]]
+    with open(bench["deck"]) as handle:
+        deck = handle.read()
+    if deck.count(old_tran) != 1 or bench.get("post", "").count(old_stop) != 1:
+        raise ValueError(f"{bench['deck']}: no single '{old_tran}' and '{old_stop}' to lengthen")
+    path = os.path.join(out, os.path.basename(bench["deck"]))
+    longer = dict(bench, deck=path, post=bench["post"].replace(old_stop, new_stop))
+    return longer, deck.replace(old_tran, new_tran)
+
+
+def crossing_config(config_path, out="build/crossings"):
+    """Text of the crossing configuration, the names of its benches and the
+    decks that it writes."""
     with open(config_path, "rb") as handle:
         config = tomllib.load(handle)
     with open(config["include"], "rb") as handle:
@@ -75,6 +93,11 @@ def crossing_config(config_path):
     benches = [bench for bench in config["bench"]
                if bench.get("deck", "").startswith("benches/blocks/")
                or bench["name"] in TOP_BENCHES]
+    decks = {}
+    for index, bench in enumerate(benches):
+        if bench["name"] in LONGER:
+            benches[index], decks[os.path.join(out, os.path.basename(bench["deck"]))] = \
+                longer_bench(bench, out)
     names = {bench["name"] for bench in benches}
     locked_corners = [corner["name"] for corner in limits.get("corner", [])]
     rows = []
@@ -97,7 +120,7 @@ def crossing_config(config_path):
         _table(lines, "[[bench]]", bench)
     for row in rows:
         _table(lines, "[[spec]]", row)
-    return "\n".join(lines), [bench["name"] for bench in benches]
+    return "\n".join(lines), [bench["name"] for bench in benches], decks
 
 
 # -----------------------------------------------------------------------------
@@ -120,10 +143,13 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     os.makedirs(args.out, exist_ok=True)
-    text, benches = crossing_config(args.config)
+    text, benches, decks = crossing_config(args.config, args.out)
     generated = os.path.join(args.out, "crossings.toml")
     with open(generated, "w") as handle:
         handle.write(text)
+    for path, deck in decks.items():
+        with open(path, "w") as handle:
+            handle.write(deck)
 
     jobs = [(bench, corner["name"]) for corner in CORNERS for bench in benches]
     failed = 0

@@ -6,6 +6,8 @@ import os
 import sys
 import tomllib
 
+import pytest
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import crossings  # noqa: E402
 
@@ -16,9 +18,11 @@ def generated():
     cwd = os.getcwd()
     os.chdir(ROOT)
     try:
-        text, benches = crossings.crossing_config("signoff/whalepump.toml")
+        text, benches, decks = crossings.crossing_config("signoff/whalepump.toml",
+                                                         "build/crossings")
     finally:
         os.chdir(cwd)
+    generated.decks = decks
     return tomllib.loads(text), benches
 
 
@@ -56,8 +60,27 @@ def test_top_level_benches_keep_their_scripts():
     source, _ = original()
     kept = {bench["name"]: bench for bench in config["bench"]}
     for bench in source["bench"]:
-        if bench["name"] in crossings.TOP_BENCHES:
+        if bench["name"] in crossings.TOP_BENCHES and bench["name"] not in crossings.LONGER:
             assert kept[bench["name"]] == bench
+
+
+def test_regulate_runs_one_microsecond_longer():
+    config, _ = generated()
+    source, _ = original()
+    regulate = {bench["name"]: bench for bench in config["bench"]}["regulate"]
+    original_regulate = {bench["name"]: bench for bench in source["bench"]}["regulate"]
+    assert regulate["deck"] == "build/crossings/regulate.sp"
+    assert regulate["post"] == original_regulate["post"].replace("--stop 1.4e-6", "--stop 2.4e-6")
+    deck = generated.decks["build/crossings/regulate.sp"]
+    assert "tran 3n 2.4u" in deck and "tran 3n 1.4u" not in deck
+
+
+def test_longer_bench_without_its_line_fails(tmp_path):
+    deck = tmp_path / "regulate.sp"
+    deck.write_text("title\n.control\ntran 3n 1.2u\n.endc\n.end\n")
+    bench = {"name": "regulate", "deck": str(deck), "post": "measure --stop 1.4e-6"}
+    with pytest.raises(ValueError):
+        crossings.longer_bench(bench, str(tmp_path))
 
 
 def test_locked_rows_held_at_every_corner_without_samples():
