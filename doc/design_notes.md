@@ -33,6 +33,11 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | level_shift_hi, level_shift_lo | 7.69 pC a cycle from VH and 3.72 pC from VBB at tt | 70 um output PMOS and its buffer sized for a 1 pF load on the old delay bench, and crowbar current in both output stages | break-before-make output stages sized for the real switch loads (gate-charge bench with the real switches); 3.30 and 2.21 pC |
 | regulate at tt | VPP climbed in bursts to 3.149 V and its ripple reached 154.5 mV, with the comparator reporting VPP below target at 17, 32 and 41 mV of overdrive at its inputs in 3 of 26 decisions | the comparator's internal nodes, saved in a rerun, showed its latch resolving the wrong way amid step-to-step ringing of the trapezoidal rule at the default reltol of 1e-3; the gear method at that reltol still erred once in 26, so the step control, not the method, was at fault; the comparator block benches, at reltol 1e-4, decide correctly | top-level decks run at reltol 3e-4: every decision right, ripple 84.7 mV, mean VPP 3.016 V, about 25% more CPU time; 1e-4 gave the same figures at 1.9 times the time; the standby preset moved to 2.972 V to keep its transfers apart |
 | model bench, pump characterisation | at tt the switch array driven by 100 ohm pulse sources with 13 ns plate edges delivered 19.9 pC a transfer into 2.8 V and 8.6 pC into 3.2 V, about 15% less near 3.0 V than a transfer of the generator's start-up | the generator's plate drivers switch a bottom plate in about 1 ns, and the slow source edges lose charge | the pump deck drives the switch array through the real plate drivers and level shifters; 23.5 and 11.6 pC, and the model's VPP settling agrees with the transistors within 1.3% at the three corners |
+| divider_vpp | tap 3.59% below its DC ratio 100 ns after a 0.5 us ramp to 3.0 V at tt (3.81% at ss_cold), decaying over several microseconds, so VPP regulated at up to 3.15 V after a real start-up | the 2 : 3 MIM ratio ignored the string's own capacitance to substrate (20.5 fF a unit at tt), the comparator input and the tap wire, and two MIM bottom plates sat on the tap | capacitor splits trimmed for that loading at the mean of the two cap corners, bottom plates on VPP and VSS, and a 1.5 pF section node at the sixth upper unit; -0.118 to +0.141% over the three corners (divider_ramp) |
+| divider_vbb | tap 0.59% off at tt and 0.63% at ss_cold after a ramp to -1.7 V | same cause | the 6 : 5 split trimmed by 63 fF, bottom plates on VREF and VBB; -0.037 to +0.031% |
+| dividers | no MIM ratio nulls the error at every corner | the poly string's capacitance moves by 19% with the cap corner and the MIM by 12%, so their ratio moves by +6% and -8% | ratio centred on the mean of the two cap corners; the VPP tap keeps 4.9 pF against comparator kickback |
+| top-level decks | regulate at ss, 1.7 V, 85 C with res and cap high voided by "out of range for ^" in a res_xhigh_po of divider_vbb | the operating-point search from a zero guess drove the poly body model out of range | every divider node has a nodeset at its DC level for the deck's preset rails |
+| make crossings | regulate gave no figure at the two 1.9 V crossings with high passives | VPP transfers only every 450 ns there, so the 1.4 us run held two transfers after 0.3 us where three are needed | the crossings run a copy of the deck 1 us longer |
 | recycle bench | the rail correction removed 1.72 pC a cycle (15.7%) from the charge with recycling, and a plain average of the same windows gave 0.989 against the corrected 0.850 | the rails were preset to 3.457 V and -1.685 V, the free-running levels of the first cut, while this design runs free at 3.515 V and -1.722 V, so the windows charged the rails | rails preset to the levels of a 4 us run of this design; the correction is 1.07% (on) and 0.25% (off) of each window, and the measurement fails beyond 2% |
 | model bench, start-up crossings | the model reached 2.0 V 42% later than the transistors at tt, and 2.5 V 15% later | the precharge was a resistor fitted at 1 - 1/e, too slow near VDD, the model's clock rose 12.5 ns after the benches' clock, and each transfer was a step | precharge as a saturated switch with its on-resistance, clock in phase with the benches, each transfer delivered with its own time constant from the pump deck; 0.5% at 2.0 V at tt |
 | model bench, start-up crossings | after the row above the model reached 2.85 V 6.8% early at tt | the 11.5 pF VH reservoir joins VPP once VPP is above VDD, and the model's rail was 200 pF | the precharge deck measures the reservoir on VPP and the model adds it above VDD; 0.4% |
