@@ -404,15 +404,18 @@ def startup(folder, enable, low_vpp, high_vpp, low_vbb, high_vbb, stop):
     _print("vpp_settle_us", 1e6 * vpp_settle)
     _print("vbb_settle_us", 1e6 * vbb_settle)
 
-    # Each rail from its first entry into its window to the EN fall. Settling
-    # counts from the last entry, so an overshoot after the first one only
-    # delays it; these figures show the overshoot itself.
-    for name, values, low, high in (("vpp", vpp, low_vpp, high_vpp),
-                                     ("vbb", vbb, low_vbb, high_vbb)):
+    # Each rail from its first entry into its window, and from its settling,
+    # to the EN fall. Settling counts from the last entry, so an overshoot
+    # after the first one only delays it, and the entered figures show the
+    # overshoot itself; the droop between the first transfers inside the
+    # window belongs to the approach, which the settled figures leave out.
+    for name, values, low, high, settle in (("vpp", vpp, low_vpp, high_vpp, vpp_settle),
+                                             ("vbb", vbb, low_vbb, high_vbb, vbb_settle)):
         entry = first_entry(time, values, low, high, enable)
-        lowest, highest, _ = window_stats(time, values, entry, stop)
-        _print(f"{name}_entered_min_v", lowest)
-        _print(f"{name}_entered_max_v", highest)
+        for label, begin in (("entered", entry), ("settled", enable + settle)):
+            lowest, highest, _ = window_stats(time, values, begin, stop)
+            _print(f"{name}_{label}_min_v", lowest)
+            _print(f"{name}_{label}_max_v", highest)
 
     # EN falls at the end of the window, and the plates must stay in range
     # after it too

@@ -367,9 +367,29 @@ def test_startup_overshoot_after_first_entry(tmp_path, capsys, overshoot):
     assert float(lines["vpp_entered_min_v"]) == pytest.approx(2.85, abs=1e-3)
     assert float(lines["vbb_entered_min_v"]) == pytest.approx(-1.1, abs=1e-3)
     assert float(lines["vbb_entered_max_v"]) == pytest.approx(-0.85, abs=1e-3)
+    # after an overshoot out of the window, settling starts at 1.2 us, on its edge
+    settled_max = 3.2 if overshoot > 0.2 else 3.1
+    assert float(lines["vpp_settled_max_v"]) == pytest.approx(settled_max, abs=1e-3)
+    assert float(lines["vbb_settled_min_v"]) == pytest.approx(-1.1, abs=1e-3)
     # settling counts from the last entry, after an overshoot out of the window
     expected = 1.15 if overshoot > 0.2 else 0.475
     assert float(lines["vpp_settle_us"]) == pytest.approx(expected, abs=2e-3)
+
+
+def test_startup_dip_after_first_entry(tmp_path, capsys):
+    # VPP enters at 0.5 us, dips to 2.8 V between 0.6 and 0.7 us, and then
+    # settles: the entered minimum shows the dip, the settled one does not
+    time = np.linspace(0, 3e-6, 3001)
+    vpp = np.minimum(3.0 * (time - 50e-9) / 0.5e-6, 3.0) - 0.2 * ((time > 0.6e-6) & (time < 0.7e-6))
+    vbb = np.maximum(-1.0 * (time - 50e-9) / 0.4e-6, -1.0)
+    write(tmp_path / "startup.dat", ["time", "vpp", "vbb"], [time, vpp, vbb])
+    write_plates(tmp_path, time, vh=np.maximum(1.8, vpp), vpp=vpp)
+    assert measure.main(["--folder", str(tmp_path), "startup", "--enable", "50e-9",
+                         "--stop", "2.5e-6"]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["vpp_entered_min_v"]) == pytest.approx(2.8, abs=1e-3)
+    assert float(lines["vpp_settled_min_v"]) == pytest.approx(2.85, abs=1e-3)
+    assert float(lines["vpp_settle_us"]) == pytest.approx(0.65, abs=2e-3)
 
 
 def test_first_entry_never_inside_fails():
