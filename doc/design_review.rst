@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the review of the first whole circuit, and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit 8be72b3 in a clean clone on 2026-12-22 (SIGNOFF OPEN for the generator, SIGNOFF PASS for the switch array), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit fbe9c86 in a clean clone on 2026-12-23 (SIGNOFF PASS for the switch array), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -15,12 +15,12 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - g5v0d10v5 charge switch has no overdrive at ss_cold start-up
      - high
      - native nfet_05v0_nvt charge switches
-     - startup at ss_cold: VPP settles in 0.609 us (row vpp_settle)
+     - startup at ss_cold: VPP settles in 0.610 us (row vpp_settle)
    * - DR-2
      - switch-gate charge pushes the recycling ratio near 0.8
      - high
      - switches sized for settling; no gate sharing; break-before-make shifters sized for the real switch loads
-     - recycle at tt: ratio 0.850, switch-gate charge 5.47 pC a cycle (3.32 pC from VH, 2.16 pC from VBB) (open, see DR-12)
+     - recycle at tt: ratio 0.843, switch-gate charge 5.63 pC a cycle (3.45 pC from VH, 2.18 pC from VBB) (open, see DR-12)
    * - DR-3
      - recycling switch closes while drivers drive
      - high
@@ -35,17 +35,17 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - top plates overshoot their rails
      - medium
      - slew-limited plates, switches close at the plate edge, switched VPP n-wells with a follower on each top plate
-     - regulate: lowest VBB top plate -0.123, -0.094 and -0.146 V from VBB; VPP top plate 0.079, 0.040 and 0.122 V over its well. startup: VPP top plate 0.241, 0.231 and 0.278 V over its well
+     - regulate: lowest VBB top plate -0.123, -0.092 and -0.146 V from VBB; VPP top plate 0.064, 0.043 and 0.100 V over its well. startup: VPP top plate 0.212, 0.208 and 0.238 V over its well
    * - DR-6
      - top plates pushed below ground or VBB at start-up
      - medium
      - recycling armed per pump after its rail first reaches target; VPP precharged to VDD; VBB drivers sized to their capacitors
-     - startup: lowest VPP top plate 0.724, 0.492 and 0.775 V; lowest VBB top plate -0.235, -0.299 and -0.264 V from VBB
+     - startup: lowest VPP top plate 0.724, 0.493 and 0.774 V; lowest VBB top plate -0.221, -0.182 and -0.255 V from VBB
    * - DR-7
      - disable pulls a VBB plate below VBB
      - medium
      - park state with VBB bottoms high
-     - startup after EN falls: lowest VBB top plate -0.046, +0.171 and -0.047 V from VBB
+     - startup after EN falls: lowest VBB top plate -0.034, -0.079 and -0.036 V from VBB
    * - DR-8
      - CI budget
      - medium
@@ -60,7 +60,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - divider mismatch at minimum width
      - low
      - res_xhigh_po at 1.41 um
-     - regulate with 6 mismatch samples at every corner: VPP 2.961 to 3.088 V, VBB -1.064 to -0.958 V over 18 sampled runs
+     - regulate with 6 mismatch samples at every corner: VPP 2.943 to 3.077 V, VBB -1.073 to -0.966 V over 18 sampled runs
    * - DR-11
      - a charge switch driven from the opposite top plate stays on into the dead slot and pins its plate to VDD while recycling lifts the bottom plate
      - high
@@ -70,7 +70,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the remaining remedies leave the recycling ratio above 0.75
      - high
      - budget per cycle and three recorded attempts in the design notes
-     - recycle at tt: 0.849 (attempt 1, kept, 0.850 with the decks at reltol 3e-4), 0.840 (two-step VH drive, outside the 1.8 V rating), 0.878 (switches 30% narrower, no gain); the switch gates alone bound the ratio at 0.80 (open)
+     - recycle at tt: 0.849 (attempt 1, kept, 0.843 with the decks at reltol 3e-4 and the rails preset to their free-running levels), 0.840 (two-step VH drive, outside the 1.8 V rating), 0.878 (switches 30% narrower, no gain), 0.792 (attempt 4, lean shifters and VPP gate-pair sharing, outside the 1.8 V rating); records in ``doc/recycling/`` (open, out of reach)
    * - DR-13
      - VH collapses between the selector's two conducting regions and VPP stalls
      - high
@@ -100,12 +100,12 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - floating bottom plates kicked beyond their rails in the dead slot
      - medium
      - drivers hold through the first half of the dead slot and float only while recycling; VPP precharge; well followers
-     - rows bottom_plate_*: regulate -0.030 to +0.038 V, startup -0.142 to +0.251 V, park -0.019 to +0.174 V beyond VSS and VDRV; the first cut gave -0.25 and +2.0 V in regulate and -0.61 V in startup
+     - rows bottom_plate_*: regulate -0.030 to +0.040 V, startup -0.140 to +0.247 V, park -0.020 to +0.168 V beyond VSS and VDRV; the first cut gave -0.25 and +2.0 V in regulate and -0.61 V in startup
    * - R-3
      - recycling ratio 0.93 against 0.75
      - high
      - charge budget and three attempts (DR-12)
-     - recycle at tt: 0.850 (open)
+     - recycle at tt: 0.843 (open, out of reach)
    * - R-4
      - CPU time of the whole check
      - high
@@ -120,7 +120,67 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - corner rows never ran
      - high
      - the sequencer's ``[[cell]]`` has both ``netlist`` and ``schematic``
-     - every row at tt, ss_cold and ff_hot in ``.ci/run``: 37 of 38 rows met, recycle_ratio pending
+     - every row at tt, ss_cold and ff_hot in ``.ci/run``: 47 of 50 rows met, recycle_ratio and two model crossing rows at ss_cold pending
+   * - R-7
+     - after a real start-up VPP regulated at 3.056 to 3.132 V at tt and up to 3.152 V at ff_hot, against 2.970 to 3.058 V in the regulate bench, because the VPP tap lagged its DC ratio (0.3866 at 0.6 us against 0.4002) with a time constant of about 3.6 us
+     - high
+     - speed-up capacitors ratioed with the string's own capacitance included at the mean of the cap corners, bottom plates on VPP, VREF or VSS, and a section node on the VPP string; the model takes the tap's fast ratio and time constant from the ramp bench
+     - divider_ramp, rows vpp_divider_ramp and vbb_divider_ramp: tap error 100 ns after the ramp -0.020, -0.118 and +0.141% (VPP), -0.008, -0.037 and +0.031% (VBB), against -3.59, -3.81 and -3.27% for VPP before the change (design notes, section 1); startup, rows vpp_startup_high and vbb_startup_low: highest VPP after its first entry 3.057, 3.041 and 3.069 V, lowest VBB -1.059, -1.057 and -1.064 V; regulate: VPP 2.943 to 3.077 V with mismatch
+   * - R-8
+     - the recycle figure rested on a rail correction of 1.72 pC a cycle (15.7% of the window), and a non-positive charge with recycling would have passed
+     - medium
+     - rails preset to the free-running levels of this design, found by a 4 us run with recycling on and one with it off; the measurement fails when the correction exceeds 2% of a window's charge or when either charge is not positive
+     - recycle at tt: 9.22 pC a cycle with recycling and 10.94 pC without, ratio 0.843, rail correction 0.83% and 0.28% of the windows; total supply charge 19.68 and 21.23 pC; tests in ``tests/test_measure.py`` fail a correction beyond 2% in either window and a zero or negative charge
+   * - R-9
+     - the model's agreement row counts settling in 50 ns transfers, one of which is 8 to 12% of the settling time, so it said only that both cross 2.85 V on the same transfer
+     - medium
+     - rows on the crossing times at 2.0, 2.5 and 2.85 V (VPP) and -0.5 and -0.85 V (VBB) within 5%, and on the highest VPP after settling within 20 mV; the model gained a square-law precharge switch, the VH reservoir on VPP, a time constant for each transfer, the divider's lag and a clock in phase with the benches
+     - model, rows model_vpp_cross_2v0, 2v5 and 2v85, model_vbb_cross_0v5 and 0v85, model_vpp_max: 0.78, 1.77, 0.13, 3.19 and 0.23% and 9.0 mV at tt, 2.07, 2.83, 0.02, 0.73 and 1.08% and 12.4 mV at ff_hot; at ss_cold 2.65, 9.89, 1.00, 7.24 and 0.86% and 8.3 mV, so the 2.5 V and -0.5 V crossings stand open there; before the model changes the 2.0 V crossing was 42% off at tt
+   * - R-10
+     - Magic counts the MIM capacitance twice: the kit's technology file orders the MIM plane after metal4, so each unit also gets the whole metal4-over-metal3 overlap (52.4 fF), about 4% of each flying capacitor
+     - medium
+     - tool: stated in the design notes and the datasheet; sign-off keeps Magic's extraction, and ``make mim-check`` (outside CI) extracts with a corrected copy of the technology file and reruns the pump and startup benches at ss_cold on it
+     - ``make mim-check`` in the work tree on 2026-12-23: VPP pump current 191.6 against 190.8 uA, vpp_settle 0.609 against 0.613 us, vbb_settle 0.454 against 0.456 us (Magic against corrected, design notes section 8)
+   * - R-11
+     - ``make sim`` failed on a fresh clone, because the GDS of the switch array was not one of its prerequisites
+     - high
+     - ``make`` builds the sequencer netlist and the GDS; ``sim``, ``check`` and every other target that runs a bench depend on what it simulates and on ``make setup``, which installs the Python packages that the scripts import
+     - a fresh clone run with an empty HOME: ``make sim`` exited 0 and wrote ``doc/regulate_tt.png``; ``.ci/run``, which calls ``make check``, as in the header; the hook's ``make -n sim`` in a fresh clone draws the layout
+   * - R-12
+     - vbb_plate_startup passed by 1.3 mV at ss_cold and vpp_well_startup by 22 mV at ff_hot, both at the first transfer after enable
+     - medium
+     - the VBB drivers' pull-down turns on about 0.5 ns later, so the VBB output switch, slowest with VBB near ground, closes before its plate falls; the VPP well followers are 12 um instead of 8 um
+     - startup, rows vbb_plate_startup, vpp_well_startup and bottom_plate_high_startup: -0.221, -0.182 and -0.255 V, 0.212, 0.208 and 0.238 V, 0.247, 0.246 and 0.245 V; every other excursion row lies further inside its limit
+   * - R-13
+     - regulate at ss, 1.7 V, 85 C with res and cap high ended in a poly-resistor range error during the operating-point search, so no top-level deck ran at that crossing
+     - high
+     - every top-level deck and the model's start-up deck give each divider node a nodeset at its DC level for the preset rails; ``make crossings`` runs regulate and startup at the four crossed corners
+     - ``make crossings`` of 2026-12-23 at commit 95ce3bd: 40 runs, regulate and startup at every crossed corner gave their figures (design notes, section 5); regulate at ss_cold with ``--at temp=85``: VPP 2.977 to 3.034 V, VBB -1.053 to -0.982 V
+   * - AR-1
+     - recycling attempt 4: the gate-pair share, made only from the two enables, would run with REC_EN low too, so its saving would land in both halves of the comparison and move the ratio from 0.797 to 0.785 only
+     - high
+     - the share cells are gated by REC_EN, which switches off gate-charge recovery with the plate share
+     - recycle at tt with attempt 4 (``doc/recycling/attempt_4.md``): 7.764 pC with recycling, 9.802 pC without, ratio 0.792 (not kept)
+   * - AR-2
+     - attempt 4: one pulse driving both the shifters' HOLD and the pass device's own 0..VH shifter would restart the final devices while the pass device is still on, a crowbar from VH of about 0.9 pC a cycle at tt
+     - high
+     - sensed interlocks: the pass device closes only once both final gates are sensed off, and HOLD is released only once the pass gate is sensed at ground; a block bench holds both gaps
+     - gate_share_gap with attempt 4: break and make gaps 2.10 / 1.42, 3.08 / 2.04 and 1.58 / 1.08 ns (not kept)
+   * - AR-3
+     - attempt 4: a trigger on "one enable falls and the other rises" also matches the phase-slot edge of the same pair, where pog1 would be shared down to about 1 V while PB1 swings at the first phase of start-up
+     - medium
+     - the window fires only when the charge enable falls and the output enable rises, never on a single edge or on the reset release
+     - gate_share_gap with attempt 4: the highest stray pass gate over the reset release, the phase slots and REC_EN low is 0.012 V at every corner (not kept)
+   * - AR-4
+     - attempt 4: EN falling inside the share window would close a charge switch while the leaving output switch is held at 1.7 to 2.2 V, about 0.85 mA from VPP for 4 to 5 ns at ff_hot
+     - low
+     - the window is cleared at once by the switch reset, so both lines drive to VH together
+     - startup with attempt 4, EN falling on a phase-to-dead edge: park rows met at every corner (not kept); EN falling inside the window itself was not simulated
+   * - AR-5
+     - attempt 4: HOLD and FREE ports on level_shift_hi break every existing five-port instance, including the recycle deck's gate-charge companion, the pump deck of the model and the context of a planted fault
+     - low
+     - every instance updated, the share cells added to the companion, the fault patch rebased
+     - ``git apply --check`` of the rebased patch; the patched fault was not run (not kept)
    * - L-1
      - the first synchroniser stage of EN drives the asynchronous resets of the eight top-plate switch registers, so an EN edge close to the slot clock can release them from a metastable node
      - low
@@ -140,9 +200,9 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the model's pump deck, driven by sources with 13 ns plate edges, gave about 15% less charge a transfer near 3.0 V than the generator
      - medium
      - the deck drives the switch array through the real plate drivers and level shifters
-     - ``model``, row model_settle: VPP settling error 0.48, 1.25 and 0.02%
+     - ``model``, row model_settle: VPP settling error 0.13, 1.00 and 0.36%
    * - S-1
      - the comparators decided wrongly in 3 of 26 decisions of regulate at tt, at up to 41 mV of overdrive, and VPP climbed in bursts to 3.149 V (ripple 154.5 mV)
      - medium
      - the saved latch nodes showed the latch resolving amid step-to-step ringing at the default reltol of 1e-3, and the gear method at that reltol still erred once; every top-level deck now runs at reltol 3e-4, while the comparator block benches already ran at 1e-4
-     - regulate, row vpp_ripple (stretch): 84.7, 56.1 and 88.6 mV; mean VPP 3.016, 3.010 and 3.027 V
+     - regulate, row vpp_ripple (stretch): 84.7, 65.1 and 88.3 mV; mean VPP 3.018, 3.008 and 3.026 V

@@ -70,9 +70,9 @@ The recycling row compares the charge that VDRV pays per 100 ns cycle with recyc
 | plate nodes (remainder) | 4.46 | 2.66 | total less the items above |
 | total | 10.88 | 9.24 | recycle, ratio 0.849 |
 
-Recycling saves 1.80 pC of the 4.46 pC of plate charge, 40% where an ideal short would save half. With no switch-gate charge at all the ratio would be 3.73 / 5.37 = 0.69, so the row needs the gate charge under 1.19 pC a cycle. The switch gates and their 20 fF of wire alone take 0.44, 0.37, 0.27 and 0.28 pC a cycle for each charge, VPP output, ground and VBB output gate (level_shift_charge at tt), 2.72 pC for all eight. A perfect shifter thus still leaves the ratio at 6.45 / 8.09 = 0.80, and a two-step drive that recovers half of every gate's charge at 0.76. The row therefore stays open with its best figure.
+Recycling saves 1.80 pC of the 4.46 pC of plate charge, 40% where an ideal short would save half. On the free-running basis (VH 3.46 V, VBB -1.69 V) the switch-gate lines take 3.35 pC (2.03 pC VH side, 1.32 pC VBB side) and the shifters' own overhead 2.14 pC; attempt 4's record gives that budget beside its own. With no switch-gate charge at all the ratio would be 3.73 / 5.37 = 0.69, so the row needs the gate charge under 1.19 pC a cycle. The switch gates and their 20 fF of wire alone take 0.44, 0.37, 0.27 and 0.28 pC a cycle for each charge, VPP output, ground and VBB output gate (level_shift_charge at tt), 2.72 pC for all eight. A perfect shifter thus still leaves the ratio at 6.45 / 8.09 = 0.80, and a two-step drive that recovers half of every gate's charge at 0.76. The row therefore stays open with its best figure.
 
-The attempts are listed below, each from a recycle run at tt at the default reltol. With the top-level decks at reltol 3e-4 (section 1), attempt 1 gives 9.26 and 10.89 pC and a ratio of 0.850 in the run of section 6.
+The attempts are listed below, each from a recycle run at tt, and each has its own record in `doc/recycling/`. Attempts 1 to 3 ran at the default reltol. With the top-level decks at reltol 3e-4 (section 1), attempt 1 gave 9.26 and 10.89 pC and a ratio of 0.850 with the rails preset to the first cut's free-running levels, and attempt 4 ran on that set-up. With the rails preset to this design's own free-running levels (3.515 V and -1.722 V, from 4 us runs with recycling on and off throughout, which settled at 9.17 and 10.88 pC a cycle), the run of section 6 gives 9.22 and 10.94 pC and 0.843, and the rail correction takes 0.83% and 0.28% of the two windows.
 
 | Attempt | Change | Core | Gate charge VH / VBB (pC) | With / without (pC) | Ratio |
 |---|---|---|---|---|---|
@@ -80,8 +80,9 @@ The attempts are listed below, each from a recycle run at tt at the default relt
 | 1 (kept) | break-before-make shifter output stages sized for the real switch loads | extracted | 3.30 / 2.21 | 9.24 / 10.88 | 0.849 |
 | 2 | attempt 1 plus a two-step rising edge on the VH shifters (first to VDD, then to VH) | extracted | 2.83 / 2.13 | 8.66 / 10.32 | 0.840 |
 | 3 | attempt 1 with every top-plate switch 30% narrower | schematic, estimated plate loads | 2.52 / 1.75 | 7.56 / 8.60 | 0.878 |
+| 4 | lean shifters (keepers in series with a device gated by the input, smaller stages) and VPP gate-pair sharing at each dead-slot edge | extracted | 2.44 / 1.55 | 7.76 / 9.80 | 0.792 |
 
-Attempt 2 is not kept, because its timer node puts 2.30 V across a 1.8 V device at ff_hot, and a version within the rating drew more from VH than attempt 1. Attempt 3 gives no gain: the same schematic set-up at full width gives 0.8785, because the narrower switches also carry less recyclable junction charge, and at ss_cold the narrower switches raise the VPP ripple to 121 mV in regulate. The shifter figures of every attempt at each corner are in `doc/level_shift_attempts.md`.
+Attempt 2 is not kept, because its timer node puts 2.30 V across a 1.8 V device at ff_hot, and a version within the rating drew more from VH than attempt 1. Attempt 4 is not kept, because its share cell puts 2.05 V across 1.8 V devices at ff_hot (2.01 V at tt), and its lean shifters alone gave 0.834. It cut the shifters' own overhead from 2.14 to 0.96 pC a cycle and recovered 0.37 pC net from the gate lines, and the total supply charge fell with the ratio (17.79 and 19.21 pC against 19.83 and 21.14 pC), but the plate share stayed near 41%. Attempt 3 gives no gain: the same schematic set-up at full width gives 0.8785, because the narrower switches also carry less recyclable junction charge, and at ss_cold the narrower switches raise the VPP ripple to 121 mV in regulate. The shifter figures of every attempt at each corner are in `doc/level_shift_attempts.md`.
 
 ## 5 Crossed corners
 
