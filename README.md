@@ -24,37 +24,44 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner, the model an
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| lowest VPP after settling | 2.85 to 3.20 V | 2.961 V | ss_cold, mismatch | transistors | met |
-| highest VPP after settling | 2.85 to 3.20 V | 3.088 V | ff_hot, mismatch | transistors | met |
-| most negative VBB after settling | -1.15 to -0.85 V | -1.064 V | tt, mismatch | transistors | met |
-| least negative VBB after settling | -1.15 to -0.85 V | -0.958 V | ss_cold, mismatch | transistors | met |
-| VPP settling from enable | 5 us | 0.609 us | ss_cold | transistors | met |
-| VBB settling from enable | 5 us | 0.454 us | ss_cold | transistors | met |
-| supply current, fast mode | 500 uA | 201.6 uA | tt | transistors | met |
+| lowest VPP after settling | 2.85 to 3.20 V | 2.943 V | ss_cold, mismatch | transistors | met |
+| highest VPP after settling | 2.85 to 3.20 V | 3.077 V | ff_hot, mismatch | transistors | met |
+| most negative VBB after settling | -1.15 to -0.85 V | -1.073 V | ff_hot, mismatch | transistors | met |
+| least negative VBB after settling | -1.15 to -0.85 V | -0.966 V | ss_cold, mismatch | transistors | met |
+| VPP settling from enable | 5 us | 0.610 us | ss_cold | transistors | met |
+| VBB settling from enable | 5 us | 0.455 us | ss_cold | transistors | met |
+| highest VPP after its first entry, start-up | 2.85 to 3.20 V | 3.069 V | ff_hot | transistors | met |
+| supply current, fast mode | 500 uA | 203.5 uA | tt | transistors | met |
 | supply current, standby, 5 uA loads | 60 uA | 30.4 uA | tt | transistors | met |
-| recycling charge ratio | 0.75 | 0.850 | tt | transistors | open |
-| model VPP settling against transistors | 15% | 1.25% | ss_cold | model | met |
+| recycling charge ratio | 0.75 | 0.843 | tt | transistors | open, out of reach |
+| model VPP settling against transistors | 15% | 1.00% | ss_cold | model | met |
+| model crossing times against transistors | 5% | 9.89% (VPP at 2.5 V) | ss_cold | model | open at ss_cold |
+| divider tap 100 ns after a ramp | 0.2% | 0.141% | ff_hot | block schematic | met |
 | sequencer bench failures, unknowns after reset | 0, 0 | 0, 0 | Icarus | RTL with the model | met |
 | routed sequencer: violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.909 ns, 0.128 ns | slow and fast corners | OpenROAD flow | met |
-| VPP ripple (stretch) | 120 mV | 88.6 mV | ff_hot | transistors | met |
-| VBB top plate from VBB, start-up | -0.3 V | -0.299 V | ss_cold | transistors | met |
+| VPP ripple (stretch) | 120 mV | 88.3 mV | ff_hot | transistors | met |
+| VBB top plate from VBB, start-up | -0.3 V | -0.255 V | ff_hot | transistors | met |
+| VPP top plate over its well, start-up | 0.3 V | 0.238 V | ff_hot | transistors | met |
 | current the drawn VPP pump delivers into 3.0 V | 100 uA | 191.6 uA | ss_cold | extracted switch array | met |
 
-The run is `.ci/run` at commit 8be72b3 in a clean clone on 2026-12-22. It exited 0, and `signoff run` ended SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator, whose only open row is the recycling ratio. The charge budget and three recorded attempts in `doc/design_notes.md` show that row out of reach while the switch gates swing fully, and it stays in `signoff/pending` with its best figure. The four planted faults (a swapped comparator input, a charge-switch shifter on the wrong supply, swapped gate lines in the drawn core and a lost negation that skips the dead slot) were each caught. The run took 119.4 CPU-minutes (user plus system) and 26.9 minutes on 8 cores.
+The run is `.ci/run` at commit fbe9c86 in a clean clone with an empty HOME on 2026-12-23. `signoff run` ended SIGNOFF PASS for the switch array. The generator met 47 of its 50 rows and caught its three planted faults; the three open rows stand in `signoff/pending`, which at that commit did not yet list the two model rows, so that run ended SIGNOFF FAIL. The recycling ratio is out of reach by the charge budget and four recorded attempts (`doc/recycling/`), and is printed with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold only. It took 148.9 CPU-minutes (147.6 user, 1.2 system) and 32.0 minutes on 8 cores, which it shared with other simulations for most of its length.
 
-The VBB top plate comes within 1 mV of its -0.3 V limit during start-up at ss_cold. The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
+Every project excursion row lies at least 30 mV inside its limit at every corner. The extraction counts each MIM capacitor about 4% high, because the kit's Magic technology file orders the MIM plane after metal4 (`make mim-check`, design notes, section 8). The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
 
 ## 3 Use
 
+The main job is `make sim`, and the tests are `make check`. Each does its own set-up on a fresh machine: `make setup`, a prerequisite of both, installs the Python packages that the scripts import, and the views that the benches simulate are built first. The other targets are listed below.
+
 | Command | Action |
 |---|---|
-| `make` | synthesise the sequencer onto sky130_fd_sc_hd and write its SPICE netlist |
+| `make` | synthesise the sequencer onto sky130_fd_sc_hd, write its SPICE netlist, and draw the switch array |
 | `make sim` | regulate bench at tt, plot of VPP and VBB in `doc/regulate_tt.png` |
+| `make check` | the test command: unit tests, the Icarus sequencer benches around the model, and `signoff run` on the switch array and on the generator |
 | `make datasheet` | bench runs of the datasheet plots and the plots in `doc/` (datasheet, section 9) |
 | `make tables` | the datasheet's results and model tables from the last `signoff run` of the generator |
 | `make layout` | draw the switch array into `build/gds/switch_array.gds` and its picture `doc/switch_array.png` |
 | `make flow` | place and route the sequencer with the OpenROAD flow into `build/flow` and print its violations and worst slacks |
-| `make crossings` | block benches at four crossed corners, outside CI (`doc/design_notes.md`, section 5) |
-| `make check` | the test command: unit tests, the Icarus sequencer benches around the model, and `signoff run` on the switch array and on the generator |
+| `make crossings` | block benches, regulate and startup at four crossed corners, outside CI (`doc/design_notes.md`, section 5) |
+| `make mim-check` | the switch array extracted with the MIM plane ordered correctly, and the pump and startup benches at ss_cold on it, outside CI, through `signoff/variants/mim_corrected.toml` |
 
-The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout, the sky130A kit under `PDK_ROOT`, Python with numpy, matplotlib and pytest, and a Python with the klayout module in `PYTHON_EXE`.
+The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout, the sky130A kit under `PDK_ROOT`, Python 3 (`make setup` installs numpy, matplotlib and pytest where they are missing), and a Python with the klayout module in `PYTHON_EXE` (otherwise `make setup` installs klayout).

@@ -51,90 +51,102 @@ The table below gives every row of the sign-off configuration at each corner. Th
 <!-- results table: begin, written by scripts/datasheet_tables.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| vpp_low | at least 2.85, at most 3.2 | V | 2.963 to 2.991 | 2.961 to 2.997 | 2.967 to 2.991 | transistors, extracted core |
-| vpp_high | at least 2.85, at most 3.2 | V | 3.037 to 3.068 | 3.022 to 3.048 | 3.058 to 3.088 | transistors, extracted core |
-| vbb_low | at least -1.15, at most -0.85 | V | -1.064 to -1.046 | -1.059 to -1.036 | -1.063 to -1.046 | transistors, extracted core |
-| vbb_high | at least -1.15, at most -0.85 | V | -0.9852 to -0.967 | -0.9833 to -0.9583 | -0.9818 to -0.968 | transistors, extracted core |
-| vpp_mean_typ | at least 2.85, at most 3.2 | V | 3.016 |  |  | transistors, extracted core |
+| vpp_low | at least 2.85, at most 3.2 | V | 2.951 to 2.991 | 2.943 to 2.99 | 2.955 to 2.991 | transistors, extracted core |
+| vpp_high | at least 2.85, at most 3.2 | V | 3.028 to 3.068 | 3.013 to 3.041 | 3.048 to 3.077 | transistors, extracted core |
+| vbb_low | at least -1.15, at most -0.85 | V | -1.069 to -1.046 | -1.064 to -1.042 | -1.073 to -1.046 | transistors, extracted core |
+| vbb_high | at least -1.15, at most -0.85 | V | -0.9926 to -0.9669 | -0.9885 to -0.9663 | -0.9846 to -0.9675 | transistors, extracted core |
+| vpp_mean_typ | at least 2.85, at most 3.2 | V | 3.018 |  |  | transistors, extracted core |
 | vbb_mean_typ | at least -1.15, at most -0.85 | V | -1.022 |  |  | transistors, extracted core |
-| vpp_mean | at least 2.85, at most 3.2 | V | 3.016 | 3.01 | 3.027 | transistors, extracted core |
-| vbb_mean | at least -1.15, at most -0.85 | V | -1.022 | -1.02 | -1.019 | transistors, extracted core |
-| vpp_settle | at most 5 | us | 0.457 | 0.6092 | 0.4032 | transistors, extracted core |
-| vbb_settle | at most 5 | us | 0.409 | 0.454 | 0.4528 | transistors, extracted core |
-| idd_fast | at most 500 | uA | 201.6 |  |  | transistors, extracted core |
-| idd_standby | at most 60 | uA | 30.41 |  |  | transistors, extracted core |
-| recycle_ratio | at most 0.75 |  | 0.85 |  |  | transistors, extracted core |
-| model_settle | at most 15 | % | 0.4812 | 1.253 | 0.02023 | model against transistors |
+| vpp_mean | at least 2.85, at most 3.2 | V | 3.018 | 3.008 | 3.026 | transistors, extracted core |
+| vbb_mean | at least -1.15, at most -0.85 | V | -1.022 | -1.017 | -1.019 | transistors, extracted core |
+| vpp_settle | at most 5 | us | 0.4572 | 0.6097 | 0.4033 | transistors, extracted core |
+| vbb_settle | at most 5 | us | 0.4096 | 0.4547 | 0.4533 | transistors, extracted core |
+| idd_fast | at most 500 | uA | 203.5 |  |  | transistors, extracted core |
+| idd_standby | at most 60 | uA | 30.43 |  |  | transistors, extracted core |
+| recycle_ratio | at most 0.75 |  | 0.843 |  |  | transistors, extracted core |
+| model_settle | at most 15 | % | 0.1302 | 1.003 | 0.3572 | model against transistors |
 | logic_bench | at most 0 |  | 0 |  |  | RTL with the model |
 | logic_reset | at most 0 |  | 0 |  |  | RTL with the model |
 | flow_violations | at most 0 |  | 0 |  |  | routed sequencer |
 | flow_setup_slack | at least 0 | ns | 0.9089 |  |  | routed sequencer |
 | flow_hold_slack | at least 0 | ns | 0.128 |  |  | routed sequencer |
-| vpp_ripple | at most 120 (stretch) | mV | 84.68 | 56.06 | 88.57 | transistors, extracted core |
-| vbb_plate_regulate | at least -0.3 | V | -0.1234 | -0.09431 | -0.1462 | transistors, extracted core |
-| vbb_plate_startup | at least -0.3 | V | -0.2353 | -0.2987 | -0.2637 | transistors, extracted core |
-| vbb_plate_park | at least -0.3 | V | -0.04566 | 0.1707 | -0.04733 | transistors, extracted core |
-| vpp_plate_regulate | at least -0.3 | V | 1.585 | 1.578 | 1.59 | transistors, extracted core |
-| vpp_plate_startup | at least -0.3 | V | 0.7245 | 0.4923 | 0.7754 | transistors, extracted core |
-| vpp_well_regulate | at most 0.3 | V | 0.07944 | 0.03982 | 0.1217 | transistors, extracted core |
-| vpp_well_startup | at most 0.3 | V | 0.2407 | 0.2306 | 0.2784 | transistors, extracted core |
-| bottom_plate_low_regulate | at least -0.3 | V | -0.02753 | -0.02492 | -0.02972 | transistors, extracted core |
-| bottom_plate_high_regulate | at most 0.3 | V | 0.03305 | 0.03811 | 0.0314 | transistors, extracted core |
-| bottom_plate_low_startup | at least -0.3 | V | -0.09804 | -0.1422 | -0.0901 | transistors, extracted core |
-| bottom_plate_high_startup | at most 0.3 | V | 0.251 | 0.2494 | 0.2476 | transistors, extracted core |
-| bottom_plate_park_low | at least -0.3 | V | -0.01862 | -0.0004392 | -0.01913 | transistors, extracted core |
-| bottom_plate_park_high | at most 0.3 | V | 0.1667 | 4.714e-06 | 0.1743 | transistors, extracted core |
-| vh_margin_startup | at least -0.2 | V | -0.08547 | -0.08915 | -0.08969 | transistors, extracted core |
+| vpp_ripple | at most 120 (stretch) | mV | 84.66 | 65.14 | 88.31 | transistors, extracted core |
+| vpp_startup_low | at least 2.85, at most 3.2 | V | 2.85 | 2.85 | 2.85 | transistors, extracted core |
+| vpp_startup_high | at least 2.85, at most 3.2 | V | 3.057 | 3.04 | 3.069 | transistors, extracted core |
+| vbb_startup_low | at least -1.15, at most -0.85 | V | -1.059 | -1.057 | -1.064 | transistors, extracted core |
+| vbb_startup_high | at least -1.15, at most -0.85 | V | -0.85 | -0.85 | -0.85 | transistors, extracted core |
+| vbb_plate_regulate | at least -0.3 | V | -0.1228 | -0.09244 | -0.1457 | transistors, extracted core |
+| vbb_plate_startup | at least -0.3 | V | -0.221 | -0.1815 | -0.2548 | transistors, extracted core |
+| vbb_plate_park | at least -0.3 | V | -0.03357 | -0.07899 | -0.03576 | transistors, extracted core |
+| vpp_plate_regulate | at least -0.3 | V | 1.585 | 1.576 | 1.591 | transistors, extracted core |
+| vpp_plate_startup | at least -0.3 | V | 0.7238 | 0.4926 | 0.7736 | transistors, extracted core |
+| vpp_well_regulate | at most 0.3 | V | 0.06374 | 0.04328 | 0.1002 | transistors, extracted core |
+| vpp_well_startup | at most 0.3 | V | 0.2119 | 0.2084 | 0.2378 | transistors, extracted core |
+| bottom_plate_low_regulate | at least -0.3 | V | -0.02758 | -0.02535 | -0.02956 | transistors, extracted core |
+| bottom_plate_high_regulate | at most 0.3 | V | 0.03502 | 0.04005 | 0.03094 | transistors, extracted core |
+| bottom_plate_low_startup | at least -0.3 | V | -0.1015 | -0.1396 | -0.09291 | transistors, extracted core |
+| bottom_plate_high_startup | at most 0.3 | V | 0.2474 | 0.2457 | 0.2449 | transistors, extracted core |
+| bottom_plate_park_low | at least -0.3 | V | -0.01883 | -0.01537 | -0.01971 | transistors, extracted core |
+| bottom_plate_park_high | at most 0.3 | V | 0.1677 | 0.1509 | 0.05216 | transistors, extracted core |
+| vh_margin_startup | at least -0.2 | V | -0.08525 | -0.08906 | -0.08958 | transistors, extracted core |
 | vh_gap_regulate | at most 0.1 | V | 0.005984 to 0.005988 | 0.005057 to 0.005059 | 0.005596 to 0.005599 | block schematic |
 | recycle_break_gap | at least 0.5 | ns | 1.236 | 1.525 | 1.01 | block schematic |
 | recycle_make_gap | at least 0.5 | ns | 1.274 | 1.551 | 1.066 | block schematic |
 | cmp_n_hold | at least 1 |  | 1 | 1 | 1 | block schematic |
 | cmp_p_hold | at least 1 |  | 1 | 1 | 1 | block schematic |
+| vpp_divider_ramp | at least -0.2, at most 0.2 | % | -0.02037 | -0.1181 | 0.1405 | block schematic |
+| vbb_divider_ramp | at least -0.2, at most 0.2 | % | -0.008423 | -0.03668 | 0.03118 | block schematic |
+| model_vpp_cross_2v0 | at most 5 | % | 0.781 | 2.651 | 2.068 | model against transistors |
+| model_vpp_cross_2v5 | at most 5 | % | 1.772 | 9.888 | 2.833 | model against transistors |
+| model_vpp_cross_2v85 | at most 5 | % | 0.1302 | 1.003 | 0.02233 | model against transistors |
+| model_vbb_cross_0v5 | at most 5 | % | 3.192 | 7.235 | 0.7265 | model against transistors |
+| model_vbb_cross_0v85 | at most 5 | % | 0.2274 | 0.859 | 1.079 | model against transistors |
+| model_vpp_max | at most 20 | mV | 8.998 | 8.275 | 12.38 | model against transistors |
 <!-- results table: end -->
 
-The recycling row is not met. Recycling halves only the charge of the bottom plates and their drivers, about 2 pC a cycle, while the switch gates draw 5.5 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and three recorded attempts in the design notes bound the ratio near 0.80, so the row stays open with its best figure. The ripple row is a stretch goal, and it is met at every corner.
+The recycling row is not met. Recycling halves at best the charge of the bottom plates and their parasitics, about 4.5 pC a cycle, while the switch gates and their level shifters draw about 5.6 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and four recorded attempts (`doc/recycling/`) show the row out of reach, so it stays open with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold, and stand open too (section 5). The ripple row is a stretch goal, and it is met at every corner.
 
 The drawn switch array has its own sign-off. It has zero DRC errors in the KLayout and Magic decks, matches its schematic in LVS, and its VPP half delivers at least 100 uA into 3.0 V at 10 MHz at every corner (row vpp_pump_current, section 10).
 
 ## 5 Model
 
-The real-number model `model/whalepump_model.sv` runs the product RTL of the sequencer with rails that respond to it. Each pump is described by the charge that one transfer delivers into a rail held at each of five levels. Between two levels this gives an open-circuit level Voc and an output resistance R per transfer, and each transfer shares the flying capacitance T / R (T = 50 ns) with the 200 pF rail, so the rail steps by (Voc - V) C / (C + 200 pF). Loads and the sense strings discharge the rails between transfers. While VPP is below VDD the precharge switch pulls it up with its own time constant. The boosted shifters draw their gate charge from VPP once VPP is above VDD. Each comparator decides after its delay on its divided rail against VREF plus its offset.
+The real-number model `model/whalepump_model.sv` runs the product RTL of the sequencer with rails that respond to it. Each pump is described by the charge that one transfer delivers into a rail held at each of five levels. Between two levels this gives an open-circuit level Voc and an output resistance R per transfer, and each transfer shares the flying capacitance T / R (T = 50 ns) with the rail, so the rail steps by (Voc - V) C / (C + Crail). The step reaches the rail with the transfer's own time constant, the time in which a held-rail transfer moves 1 - 1/e of its charge. Loads and the sense strings discharge the rails between transfers. While VPP is below VDD the precharge switch pulls it up as a square-law device, at its saturated current and then in its triode region. Once VPP is above VDD the VH reservoir adds to the 200 pF of the VPP rail, and the boosted shifters draw their gate charge from VPP. Each divider tap follows a rail change at once with its fast ratio and settles to its DC ratio with one time constant, and each comparator decides after its delay on its tap against VREF plus its offset.
 
-The model bench takes these parameters at each corner from block runs of the same corner: the switch array driven by the real plate drivers and level shifters at five fixed rail levels, the precharge switch into 200 pF, the divider and comparator benches. It then runs the model and a transistor start-up of the whole generator. The table below gives the model's figures at each corner from the run of section 10, beside the transistor start-up of the same bench.
+The model bench takes these parameters at each corner from block runs of the same corner: the switch array driven by the real plate drivers and level shifters at five fixed rail levels, the precharge switch into 200 pF with a current step that lifts VPP above VDD, the divider ramp, the divider and the comparator benches. It then runs the model and a transistor start-up of the whole generator, and compares them on VPP settling, on the times from enable to 2.0, 2.5 and 2.85 V (VPP) and -0.5 and -0.85 V (VBB), and on the highest VPP after settling. The table below gives the model's figures at each corner from the run of section 10, beside the transistor start-up of the same bench.
 
 <!-- model table: begin, written by scripts/datasheet_tables.py -->
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VPP settling, transistors | us | 0.457 | 0.6092 | 0.4032 |
-| VPP settling, model | us | 0.4592 | 0.6016 | 0.4033 |
-| VPP settling error | % | 0.4812 | 1.253 | 0.02023 |
-| VBB settling, transistors | us | 0.409 | 0.454 | 0.4528 |
-| VBB settling, model | us | 0.409 | 0.4108 | 0.4115 |
-| VBB settling error | % | 0.002296 | 9.517 | 9.128 |
-| VPP pump open-circuit level, 2.8 to 3.2 V span | V | 3.59 | 3.386 | 3.798 |
-| VPP pump output resistance, same span | kohm | 1.679 | 1.528 | 1.882 |
-| VBB pump open-circuit level, -0.9 to -1.2 V span | V | -1.732 | -1.641 | -1.82 |
-| VBB pump output resistance, same span | kohm | 2.366 | 2.195 | 2.623 |
-| VPP precharge switch | ohm | 239.3 | 349.5 | 187.9 |
-| VPP trip level, divider and comparator offset | V | 2.998 | 3 | 2.998 |
-| VBB trip level, divider and comparator offset | V | -1.001 | -1.001 | -1.001 |
-| VPP mean in regulation, 50 uA | V | 3.022 | 3.013 | 3.027 |
-| VBB mean in regulation, 50 uA | V | -1.025 | -1.023 | -1.026 |
-| VPP ripple, 50 uA | mV | 77.71 | 58.52 | 86.56 |
-| VBB ripple, 50 uA | mV | 78.7 | 73.22 | 77.99 |
-| highest VPP after a 50 to 0 uA step | V | 3.028 | 3.04 | 3.025 |
-| most negative VBB after a 50 to 0 uA step | V | -1.064 | -1.06 | -1.066 |
-| lowest VPP after a 0 to 50 uA step | V | 2.983 | 2.985 | 2.985 |
-| least negative VBB after a 0 to 50 uA step | V | -0.9853 | -0.9855 | -0.9873 |
-| lowest VPP in standby, 5 uA | V | 2.991 | 2.995 | 2.993 |
-| least negative VBB in standby, 5 uA | V | -0.9927 | -0.9956 | -0.9947 |
-| highest VPP after 1 us of REG_OFF, 50 uA | V | 3.421 | 3.247 | 3.58 |
-| most negative VBB after 1 us of REG_OFF, 50 uA | V | -1.536 | -1.471 | -1.575 |
-| VPP 2 us after EN falls, 50 uA | V | 2.545 | 2.528 | 2.557 |
-| VBB 2 us after EN falls, 50 uA | V | -0.5168 | -0.5208 | -0.5515 |
+| VPP settling, transistors | us | 0.4572 | 0.6097 | 0.4033 |
+| VPP settling, model | us | 0.4566 | 0.6035 | 0.4019 |
+| VPP settling error | % | 0.1302 | 1.003 | 0.3572 |
+| VBB settling, transistors | us | 0.4096 | 0.4547 | 0.4533 |
+| VBB settling, model | us | 0.4105 | 0.4178 | 0.4173 |
+| VBB settling error | % | 0.2274 | 8.115 | 7.951 |
+| VPP pump open-circuit level, 2.8 to 3.2 V span | V | 3.589 | 3.386 | 3.795 |
+| VPP pump output resistance, same span | kohm | 1.679 | 1.528 | 1.877 |
+| VBB pump open-circuit level, -0.9 to -1.2 V span | V | -1.73 | -1.64 | -1.819 |
+| VBB pump output resistance, same span | kohm | 2.363 | 2.193 | 2.622 |
+| VPP precharge switch | ohm | 91.99 | 109.4 | 82.09 |
+| VPP trip level, divider and comparator offset | V | 3 | 2.999 | 2.998 |
+| VBB trip level, divider and comparator offset | V | -1.002 | -1.001 | -1.002 |
+| VPP mean in regulation, 50 uA | V | 3.019 | 3.01 | 3.022 |
+| VBB mean in regulation, 50 uA | V | -1.022 | -1.019 | -1.023 |
+| VPP ripple, 50 uA | mV | 72.98 | 53.22 | 82.86 |
+| VBB ripple, 50 uA | mV | 73.16 | 67.11 | 72.9 |
+| highest VPP after a 50 to 0 uA step | V | 3.035 | 3.02 | 3.031 |
+| most negative VBB after a 50 to 0 uA step | V | -1.058 | -1.054 | -1.06 |
+| lowest VPP after a 0 to 50 uA step | V | 2.976 | 2.978 | 2.969 |
+| least negative VBB after a 0 to 50 uA step | V | -0.9831 | -0.9824 | -0.9843 |
+| lowest VPP in standby, 5 uA | V | 2.988 | 2.988 | 2.982 |
+| least negative VBB in standby, 5 uA | V | -0.9933 | -0.9956 | -0.9955 |
+| highest VPP after 1 us of REG_OFF, 50 uA | V | 3.409 | 3.236 | 3.566 |
+| most negative VBB after 1 us of REG_OFF, 50 uA | V | -1.529 | -1.463 | -1.568 |
+| VPP 2 us after EN falls, 50 uA | V | 2.516 | 2.518 | 2.595 |
+| VBB 2 us after EN falls, 50 uA | V | -0.5098 | -0.5141 | -0.5451 |
 <!-- model table: end -->
 
-The model predicts VPP settling within the 15% of the specification at every corner, and VBB settling, which no row holds, within 10%. Its regulation figures are close as well. At tt it gives a mean VPP of 3.022 V and a VPP ripple of 77.7 mV, against 3.016 V and 84.7 mV on transistors in the regulate bench of the same run.
+The model predicts VPP settling within 1.0% at every corner, against the 15% of the specification, and the highest VPP after settling within 12.4 mV. Its crossing times agree within 3.2% at tt and ff_hot. At ss_cold the crossings of 2.5 V (VPP) and -0.5 V (VBB) are 9.9% and 7.2% off: between 1.8 and 2.2 V the transistor start-up gains about 15% less a transfer than the held-level characterisation says, while VH follows VPP within 25 mV, and the first two VBB transfers after enable deliver about 14% more. Neither cause has been found, and both rows stand open.
 
 ## 6 Modes
 
@@ -171,7 +183,7 @@ Every figure from the extracted switch array sees flying capacitors about 4% lar
 
 ## 9 Plots
 
-The plots are made by `scripts/plot_datasheet.py` from the runs of `make datasheet`, which runs each bench with `signoff sim` at one corner with no mismatch samples. Each title names its bench and corner and whether the switch array is extracted. The runs are listed below.
+The plots are made by `scripts/plot_datasheet.py` from the runs of `make datasheet` in the work tree on 2026-12-23 at commit fbe9c86, which runs each bench with `signoff sim` at one corner with no mismatch samples. Each title names its bench and corner and whether the switch array is extracted. The runs are listed below.
 
 | Plot | Content | Bench | Corners |
 |---|---|---|---|
@@ -191,14 +203,14 @@ The plots are made by `scripts/plot_datasheet.py` from the runs of `make datashe
 
 ![Recycling charge per cycle](recycle_charge.png)
 
-The load steps of the transistors and of the model are compared below, both at tt, from the runs of `make datasheet`. The model's loads are off from 4 to 5 us of its scenario, and the plot shifts that stretch onto the transistor step.
+The load steps of the transistors and of the model are compared below, both at tt, from the runs of `make datasheet` in the work tree on 2026-12-23 at commit fbe9c86, with the switch array extracted and every other block on its schematic. The model's loads are off from 4 to 5 us of its scenario, and the plot shifts that stretch onto the transistor step.
 
 | Figure | Transistors, load_step | Model |
 |---|---|---|
-| highest VPP with the loads off | 3.059 V | 3.028 V |
-| lowest VPP after the loads return | 2.974 V | 2.983 V |
-| most negative VBB with the loads off | -1.052 V | -1.064 V |
-| least negative VBB after the loads return | -0.976 V | -0.985 V |
+| highest VPP with the loads off | 3.058 V | 3.035 V |
+| lowest VPP after the loads return | 2.972 V | 2.976 V |
+| most negative VBB with the loads off | -1.052 V | -1.058 V |
+| least negative VBB after the loads return | -0.975 V | -0.983 V |
 
 ## 10 Sign-off run
 
