@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit fbe9c86 in a clean clone on 2026-12-23 (SIGNOFF PASS for the switch array), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23 (exit 0, SIGNOFF PASS for the switch array, SIGNOFF OPEN for the generator), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -50,7 +50,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - CI budget
      - medium
      - KLU with bypass, regulate over 1.4 us with preset rails, start-up over 2.4 us, standby by charge balance, 3 ns step limit in regulate and startup
-     - whole ``.ci/run``: 119.4 CPU-minutes (user plus system), 26.9 minutes on 8 cores shared with other runs (117.3 CPU-minutes and 24.3 minutes alone, at commit d0de898), with the model bench, its planted fault and the top-level decks at reltol 3e-4 (S-1); a single regulate run at tt took 95 s at the default reltol and 120 s at 3e-4
+     - whole ``.ci/run``: 118.2 CPU-minutes (user plus system) and 24.2 minutes alone on 8 cores, with the model bench, its planted fault and the top-level decks at reltol 3e-4 (S-1); regulate runs took 140 to 207 s each (design notes, section 6)
    * - DR-9
      - standby figure depends on its window
      - medium
@@ -110,7 +110,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - CPU time of the whole check
      - high
      - KLU, shorter runs, 3 ns step limit in regulate and startup
-     - whole ``.ci/run`` 119.4 CPU-minutes (DR-8)
+     - whole ``.ci/run`` 118.2 CPU-minutes (DR-8)
    * - R-5
      - standby bench gives no figure
      - medium

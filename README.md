@@ -44,7 +44,7 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner, the model an
 | VPP top plate over its well, start-up | 0.3 V | 0.238 V | ff_hot | transistors | met |
 | current the drawn VPP pump delivers into 3.0 V | 100 uA | 191.6 uA | ss_cold | extracted switch array | met |
 
-The run is `.ci/run` at commit fbe9c86 in a clean clone with an empty HOME on 2026-12-23. `signoff run` ended SIGNOFF PASS for the switch array. The generator met 47 of its 50 rows and caught its three planted faults; the three open rows stand in `signoff/pending`, which at that commit did not yet list the two model rows, so that run ended SIGNOFF FAIL. The recycling ratio is out of reach by the charge budget and four recorded attempts (`doc/recycling/`), and is printed with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold only. It took 148.9 CPU-minutes (147.6 user, 1.2 system) and 32.0 minutes on 8 cores, which it shared with other simulations for most of its length.
+The run is `.ci/run` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23, alone on the machine. It exited 0. `signoff run` ended SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator, which met 47 of its 50 rows and caught its three planted faults; the three open rows stand in `signoff/pending`. The recycling ratio is out of reach by the charge budget and four recorded attempts (`doc/recycling/`), and is printed with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold only. The run took 118.2 CPU-minutes (117.2 user, 1.0 system) and 24.2 minutes on 8 cores. A run of commit fbe9c86 gave the same value on every row.
 
 Every project excursion row lies at least 30 mV inside its limit at every corner. The extraction counts each MIM capacitor about 4% high, because the kit's Magic technology file orders the MIM plane after metal4 (`make mim-check`, design notes, section 8). The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
 

@@ -214,16 +214,14 @@ The load steps of the transistors and of the model are compared below, both at t
 
 ## 10 Sign-off run
 
-The figures of sections 4 and 5 are from `.ci/run` at commit 8be72b3, run on 2026-12-22 in a clean clone with the locked limits beside it and an empty HOME. The run and its results are summarised below.
+The figures of sections 4 and 5 are from `.ci/run` at commit ab79c8b, run on 2026-12-23 in a clean clone with the locked limits beside it and an empty HOME, alone on the machine. The run and its results are summarised below.
 
 | Item | Result |
 |---|---|
 | exit status | 0 |
-| unit tests | 83 passed |
+| unit tests | 103 passed |
 | Icarus benches around the model | failures 0, reset_unknowns 0 |
 | `signoff run signoff/switch_array.toml` | SIGNOFF PASS: DRC clean in both decks, LVS match, vpp_pump_current 191.6 uA at worst (ss_cold), the planted layout fault caught by LVS |
-| `signoff run signoff/whalepump.toml` | SIGNOFF OPEN: 37 of 38 rows met, recycle_ratio open, the three planted faults caught, locked limits equal |
-| CPU time | 119.4 CPU-minutes (118.3 user, 1.1 system) |
-| wall time | 26.9 minutes on 8 cores, shared for its first 20 minutes with the runs of `make datasheet` |
-
-Only SIGNOFF PASS is signed off. The generator stays open on the recycling row alone, which the design notes show out of reach while the switch gates swing fully. The planted faults and what caught them are listed in the design notes, section 7.
+| `signoff run signoff/whalepump.toml` | SIGNOFF OPEN: 47 of 50 rows met; recycle_ratio out of reach, model_vpp_cross_2v5 and model_vbb_cross_0v5 open at ss_cold; the three planted faults caught; locked limits equal |
+| CPU time | 118.2 CPU-minutes (117.2 user, 1.0 system) |
+| wall time | 24.2 minutes on 8 cores |

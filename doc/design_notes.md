@@ -41,6 +41,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | recycle bench | the rail correction removed 1.72 pC a cycle (15.7%) from the charge with recycling, and a plain average of the same windows gave 0.989 against the corrected 0.850 | the rails were preset to 3.457 V and -1.685 V, the free-running levels of the first cut, while this design runs free at 3.515 V and -1.722 V, so the windows charged the rails | rails preset to the levels of a 4 us run of this design; the correction is 1.07% (on) and 0.25% (off) of each window, and the measurement fails beyond 2% |
 | model bench, start-up crossings | the model reached 2.0 V 42% later than the transistors at tt, and 2.5 V 15% later | the precharge was a resistor fitted at 1 - 1/e, too slow near VDD, the model's clock rose 12.5 ns after the benches' clock, and each transfer was a step | precharge as a saturated switch with its on-resistance, clock in phase with the benches, each transfer delivered with its own time constant from the pump deck; 0.5% at 2.0 V at tt |
 | model bench, start-up crossings | after the row above the model reached 2.85 V 6.8% early at tt | the 11.5 pF VH reservoir joins VPP once VPP is above VDD, and the model's rail was 200 pF | the precharge deck measures the reservoir on VPP and the model adds it above VDD; 0.4% |
+| model bench at ss_cold | after the rows above the model still reached VPP 2.5 V 9.9% early and VBB -0.5 V 7.2% late, while tt and ff_hot agreed within 3.2% | not found: a pump deck held at VPP 1.93 V and VBB -0.4 V at ss_cold delivers 35.3 pC a transfer, while the start-up rises as if it delivered about 30 pC; VH stays within 25 mV of VPP there, and the first two VBB transfers from the parked state deliver about 14% more than the held deck at 0 V | open; both rows stand in the pending list |
 | startup at ss_cold | the VBB top plate went 0.299 V below VBB at the first VBB transfer | with VBB near ground the output switch has only VDD of gate drive and its shifter is at its slowest; its gate had reached 1.13 V when the bottom plate had already fallen 0.28 V | the VBB drivers' pull-down turns on later (starved length 2.5 um against 2 um); -0.182 V at ss_cold, -0.221 V at tt and -0.255 V at ff_hot in startup with the followers of the next row |
 | startup at ff_hot | the VPP top plate stood 0.278 V above its n-well at the first transfer | the first transfer dumps a top plate at about 2 VDD into VPP at 1.87 V, and the 8 um well follower let the well lag the plate | followers of 12 um, drawn as two 6 um fingers; 0.212, 0.208 and 0.238 V at tt, ss_cold and ff_hot in startup; a single 12 um finger shorted the well strap to the output switch's VPP strap in LVS |
 
@@ -109,21 +110,22 @@ The highest bottom plate at ss, -40 C, 1.9 V with high passives (0.268 V) lies 3
 
 ## 6 CPU time
 
-The time of each run is listed below, read from the run folders of `.ci/run` at commit 8be72b3 in a clean clone on 2026-12-22. Each figure is the wall time of one single-threaded run on 8 cores, which the runs of `make datasheet` shared for the first 20 minutes, so the figures run high. Alone, one regulate run at tt took 120 s, and 95 s at the default reltol.
+The time of each run is listed below, read from the run folders of `.ci/run` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23, alone on the machine. Each figure is the wall time of one single-threaded run on 8 cores.
 
 | Bench | Runs | Time a run |
 |---|---|---|
-| regulate, 1.4 us | 21 | 187 to 270 s |
-| startup, 2.4 us | 3 | 319 to 393 s |
-| standby, 2.2 us | 1 | 208 s |
-| recycle, 1.6 us with its gate-charge companion | 1 | 322 s |
-| model: five block decks, the model and a 1.6 us start-up | 3 | 300 to 347 s |
-| sequencer_flow | 1 | 121 s |
-| sequencer_sim | 1 | 9 s |
-| block benches | 15 | a few seconds each |
-| planted faults, rerunning their rows at every corner | 3 | 566 s in all |
+| regulate, 1.4 us | 21 | 140 to 207 s |
+| startup, 2.4 us | 3 | 269 to 338 s |
+| standby, 2.2 us | 1 | 160 s |
+| recycle, 1.6 us with its gate-charge companion | 1 | 300 s |
+| model: six block decks, the model and a 1.6 us start-up | 3 | 302 to 335 s |
+| divider_ramp | 3 | 16 to 17 s |
+| sequencer_flow | 1 | 109 s |
+| sequencer_sim | 1 | 17 s |
+| other block benches | 15 | a few seconds each |
+| planted faults, rerunning their rows at every corner | 3 | 552 s in all |
 
-That `.ci/run` took 118.3 CPU-minutes of user time and 1.1 of system time (119.4 in all) and 26.9 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. A second clean-clone run at commit d0de898, after changes to the docs and to the testbenches' structure only, gave the same value on every row in 117.3 CPU-minutes (116.2 user, 1.0 system) and 24.3 minutes, alone on the machine. The run before the model, the sequencer benches, the faults and the tighter reltol took 51.5 CPU-minutes, and the first whole check 240.
+That `.ci/run` took 117.2 CPU-minutes of user time and 1.0 of system time (118.2 in all) and 24.2 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. The run before it, at commit fbe9c86, gave the same value on every row but took 148.9 CPU-minutes and 32.0 minutes, because four other simulations shared the machine for most of its length; it ended SIGNOFF FAIL, since the pending list did not yet hold the two model rows. The last run of the previous design, at commit a192c13, took 110.1 CPU-minutes, and the first whole check 240.
 
 The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. Section 8 traces it to Magic's technology file.
 
@@ -134,7 +136,7 @@ Each planted fault is a patch in `tests/faults/`, applied by `signoff run` to a 
 | Fault | Slip | Aimed at | Single run | Run of section 6 |
 |---|---|---|---|---|
 | swapped_comparator_input | gates of the comparator_n input pair swapped | row cmp_n_hold (comparator_n_block) | hold_ok 0 at tt, against 1 without it | caught, hold_ok 0 at every corner |
-| charge_shifter_supply | the level shifter of one VPP charge switch supplied from VDD instead of VH in the top netlist | row model_settle (model) | VPP settling error 17.3% at tt and 29.6% at ss_cold, against 0.5% and 1.3% | caught, 29.6% at ss_cold (11.0% at ff_hot) |
+| charge_shifter_supply | the level shifter of one VPP charge switch supplied from VDD instead of VH in the top netlist | row model_settle (model) | VPP settling error 17.3% at tt and 29.6% at ss_cold, against 0.5% and 1.3% | caught, 29.4% at ss_cold and 11.3% at the least affected corner, against 1.0% at worst |
 | swapped_gate_lines | gate names of the second VBB switch pair given in the wrong order in the layout script | LVS of the switch array | LVS reports XMG21 and XMN21 wired differently | caught by LVS |
 | skipped_dead_slot | negation of cmp_clk lost in the sequencer's dead-slot condition | row logic_bench (sequencer_sim) | 660,785 failures, against 0 | caught, 660,785 failures |
 

@@ -74,7 +74,7 @@ Attempt B is not in the tree, because it fails the rating check: the slow timer 
 
 ## 6 Open points
 
-The whole-generator recycle bench was not rerun with the new shifters, so the recycling ratio that they give is not known yet.
+Attempt A is recycling attempt 1 in `doc/recycling/`, where the whole-generator recycle bench gave a ratio of 0.849. A later rework of both shifters, with each latch keeper in series with a device gated by the input, is part of recycling attempt 4 and is recorded there, with its figures at each corner.
 
 The old testbench `level_shift_delay.sp` loads the shifters with 1 pF and 0.6 pF, two to four times the real gate lines. With the smaller final stages of attempt A it reads 5.73 ns (VH shifter, VH at VDD) and 6.11 ns (VBB shifter, VBB at -1.9 V) at ss_cold, against 2.49 ns and 2.58 ns for the first cut. The latch still flips at VH 3.6 V and VBB -1.9 V. That testbench carries no row of the specification, and its loads should follow the real switches.
 
