@@ -145,7 +145,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - ``make sim`` failed on a fresh clone, because the GDS of the switch array was not one of its prerequisites
      - high
      - ``make`` builds the sequencer netlist and the GDS; ``sim``, ``check`` and every other target that runs a bench depend on what it simulates and on ``make setup``, which installs the Python packages that the scripts import
-     - a fresh clone run with an empty HOME: ``make sim`` exited 0 and wrote ``doc/regulate_tt.png``; ``.ci/run``, which calls ``make check``, as in the header; the hook's ``make -n sim`` in a fresh clone draws the layout
+     - a fresh clone of commit ab79c8b with an empty HOME: ``make sim`` exited 0, building the sequencer netlist and the GDS before its regulate run, and wrote ``doc/regulate_tt.png``; ``.ci/run``, which calls ``make check``, in another fresh clone as in the header
    * - R-12
      - vbb_plate_startup passed by 1.3 mV at ss_cold and vpp_well_startup by 22 mV at ff_hot, both at the first transfer after enable
      - medium
