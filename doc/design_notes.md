@@ -125,7 +125,7 @@ The time of each run is listed below, read from the run folders of `.ci/run` at 
 | other block benches | 15 | a few seconds each |
 | planted faults, rerunning their rows at every corner | 3 | 552 s in all |
 
-That `.ci/run` took 117.2 CPU-minutes of user time and 1.0 of system time (118.2 in all) and 24.2 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. The run before it, at commit fbe9c86, gave the same value on every row but took 148.9 CPU-minutes and 32.0 minutes, because four other simulations shared the machine for most of its length; it ended SIGNOFF FAIL, since the pending list did not yet hold the two model rows. The last run of the previous design, at commit a192c13, took 110.1 CPU-minutes, and the first whole check 240.
+That `.ci/run` took 117.2 CPU-minutes of user time and 1.0 of system time (118.2 in all) and 24.2 minutes on 8 cores, including the switch array's DRC, LVS, extraction, pump bench and planted fault. The run before it, at commit fbe9c86, gave the same value on every row but took 148.9 CPU-minutes and 32.0 minutes, because four other simulations shared the machine for most of its length; it ended SIGNOFF FAIL, since the pending list did not yet hold the two model rows. A third clean-clone run, at commit f123101 (docs and the tests of `scripts/mim_check.py` added since), exited 0 with 108 unit tests and the same value on every row, in 104.9 CPU-minutes (103.9 user, 1.0 system) and 22.0 minutes alone, so the CPU time spreads by about 13% from run to run. The last run of the previous design, at commit a192c13, took 110.1 CPU-minutes, and the first whole check 240.
 
 The extracted netlist carries about 1.45 pF between each VPP top plate and its bottom plate, and 0.99 pF for VBB, beside the MIM devices themselves. Section 8 traces it to Magic's technology file.
 
