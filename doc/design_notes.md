@@ -38,6 +38,11 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | dividers | no MIM ratio nulls the error at every corner | the poly string's capacitance moves by 19% with the cap corner and the MIM by 12%, so their ratio moves by +6% and -8% | ratio centred on the mean of the two cap corners; the VPP tap keeps 4.9 pF against comparator kickback |
 | top-level decks | regulate at ss, 1.7 V, 85 C with res and cap high voided by "out of range for ^" in a res_xhigh_po of divider_vbb | the operating-point search from a zero guess drove the poly body model out of range | every divider node has a nodeset at its DC level for the deck's preset rails |
 | make crossings | regulate gave no figure at the two 1.9 V crossings with high passives | VPP transfers only every 450 ns there, so the 1.4 us run held two transfers after 0.3 us where three are needed | the crossings run a copy of the deck 1 us longer |
+| level_shift_lo, recycling attempt 4 | with a smaller input PMOS the latch did not flip at VBB -1.9 V at ss_cold | the keeper NMOS has VDD - VBB of gate drive against an input PMOS with only VDD | keeper in series with a device gated by the input on its own side (L = 1.5 um); not kept, see attempt 4's record |
+| level_shift_hi with gate_share, attempt 4 | make gap of the share cell -4.1 ns | the rising line's shifter pulled its PMOS gate down before HOLD arrived | HOLD follows the charge enable down in one gate once the pair is armed; not kept |
+| startup at ss_cold, attempt 4 | vpp_well_startup 0.461 V, then bottom_plate_high_startup 0.349 V | the reworked VH shifter turned the output switch on 0.63 ns later at VH = VDD, and closed the charge switch 0.4 ns later at the regulated rails | PMOS gate rises first from VDD through a native device, stronger NMOS-gate pull-down and sense; 0.232 and 0.245 V; not kept |
+| gate_share, attempt 4 | 1.8 V devices at 2.41 V at ff_hot, and a share window of only 0.5 ns from a starved chain | fast input edges kick weakly driven starved-inverter nodes, and the gate charge of the long devices feeds the edge | 5 V delay inverters at L = 1.6 um and 5 V buffers; still 2.05 V at ff_hot, the reason attempt 4 is not kept |
+| make mim-check | signoff refused the corrected switch-array netlist under the key extracted | it holds 2603 fF of wiring capacitance, under half of Magic's 6792 fF | given under the key netlist in a configuration of its own in `signoff/variants/` (section 8) |
 | recycle bench | the rail correction removed 1.72 pC a cycle (15.7%) from the charge with recycling, and a plain average of the same windows gave 0.989 against the corrected 0.850 | the rails were preset to 3.457 V and -1.685 V, the free-running levels of the first cut, while this design runs free at 3.515 V and -1.722 V, so the windows charged the rails | rails preset to the levels of a 4 us run of this design; the correction is 1.07% (on) and 0.25% (off) of each window, and the measurement fails beyond 2% |
 | model bench, start-up crossings | the model reached 2.0 V 42% later than the transistors at tt, and 2.5 V 15% later | the precharge was a resistor fitted at 1 - 1/e, too slow near VDD, the model's clock rose 12.5 ns after the benches' clock, and each transfer was a step | precharge as a saturated switch with its on-resistance, clock in phase with the benches, each transfer delivered with its own time constant from the pump deck; 0.5% at 2.0 V at tt |
 | model bench, start-up crossings | after the row above the model reached 2.85 V 6.8% early at tt | the 11.5 pF VH reservoir joins VPP once VPP is above VDD, and the model's rail was 200 pF | the precharge deck measures the reservoir on VPP and the model adds it above VDD; 0.4% |
