@@ -5,11 +5,14 @@
 module sequencer (
   input  logic clk,
   input  logic en,
+  input  logic clk_ok,
+  input  logic vdd_ok,
   input  logic stby,
   input  logic rec_en,
   input  logic reg_off,
   input  logic vpp_high,
   input  logic vbb_low,
+  input  logic gates_off,
   output logic cmp_clk,
   output logic p_up1,
   output logic p_dn1,
@@ -29,30 +32,37 @@ module sequencer (
   output logic n_gnd2,
   output logic n_out1,
   output logic n_out2,
-  output logic n_rec
+  output logic n_rec,
+  output logic park
 );
 
   // --------------------------------------------------------------------------
-  // Reset release
+  // Park and reset release
   // --------------------------------------------------------------------------
-  // The top-plate switch registers leave reset one clock before the rest and
+  // EN low, a lost clock or a low supply parks the pumps at once. The
+  // release is retimed by a three-stage synchroniser on the slot clock, which
+  // ticks every clock while reset holds the mode in fast. Its first stage
+  // takes any metastability of a release close to a clock edge. The
+  // top-plate switch registers leave reset one clock before the rest and
   // spend that clock with every switch open, so that no charge switch and
-  // output switch of one capacitor change at the same edge. The synchroniser
-  // runs on the slot clock, which ticks every clock while reset holds the
-  // mode in fast.
+  // output switch of one capacitor change at the same edge.
 
-  logic [1:0] enable_sync;
+  logic       run_ok;
+  logic [2:0] enable_sync;
   logic       switch_reset_n;
   logic       reset_n;
   logic       slot_clk;
   logic       sample_clk;
 
-  always_ff @(posedge slot_clk or negedge en)
-    if (!en) enable_sync <= 2'b00;
-    else     enable_sync <= {enable_sync[0], 1'b1};
+  assign run_ok = en && clk_ok && vdd_ok;
 
-  assign switch_reset_n = enable_sync[0];
-  assign reset_n        = enable_sync[1];
+  always_ff @(posedge slot_clk or negedge run_ok)
+    if (!run_ok) enable_sync <= 3'b000;
+    else         enable_sync <= {enable_sync[1:0], 1'b1};
+
+  assign switch_reset_n = enable_sync[1];
+  assign reset_n        = enable_sync[2];
+  assign park           = !switch_reset_n;
 
   // --------------------------------------------------------------------------
   // Prescaler and clock gates
@@ -134,24 +144,49 @@ module sequencer (
 
   logic recycle_p, recycle_n;
   logic run_next_p, run_next_n;
+  logic [1:0] below_p, below_n;
 
   assign run_next_p = reg_off || !vpp_high;
   assign run_next_n = reg_off || !vbb_low;
 
+  // A pump whose comparator reports its rail inside target in four decisions
+  // in a row loses its lock and its recycling until the next report beyond
+  // target, so that one wrong early report cannot hold VH at VDD and stall
+  // the start-up. In regulation every transfer lifts the rail past target,
+  // so two such reports never follow each other. Only the comparator counts,
+  // never REG_OFF.
   always_ff @(negedge sample_clk or negedge reset_n)
     if (!reset_n) begin
       run_p     <= 1'b1;
       run_n     <= 1'b1;
       reached_p <= 1'b0;
       reached_n <= 1'b0;
+      below_p   <= 2'd0;
+      below_n   <= 2'd0;
       recycle_p <= 1'b0;
       recycle_n <= 1'b0;
     end else begin
       if (cmp_clk) begin
-        run_p     <= run_next_p;
-        run_n     <= run_next_n;
-        reached_p <= reached_p || vpp_high;
-        reached_n <= reached_n || vbb_low;
+        run_p <= run_next_p;
+        run_n <= run_next_n;
+
+        if (vpp_high) begin
+          reached_p <= 1'b1;
+          below_p   <= 2'd0;
+        end else if (below_p == 2'd3) begin
+          reached_p <= 1'b0;
+        end else begin
+          below_p <= below_p + 2'd1;
+        end
+
+        if (vbb_low) begin
+          reached_n <= 1'b1;
+          below_n   <= 2'd0;
+        end else if (below_n == 2'd3) begin
+          reached_n <= 1'b0;
+        end else begin
+          below_n <= below_n + 2'd1;
+        end
       end
       recycle_p <= cmp_clk && rec_en && reached_p && run_next_p;
       recycle_n <= cmp_clk && rec_en && reached_n && run_next_n;
@@ -162,6 +197,9 @@ module sequencer (
   // --------------------------------------------------------------------------
 
   logic active_p, active_n;
+  logic p_chg1_slot, p_chg2_slot, p_off1_slot, p_off2_slot;
+  logic n_gnd1_slot, n_gnd2_slot, n_out1_slot, n_out2_slot;
+  logic park_closed;
 
   // next slot is a phase slot that the pump runs
   assign active_p = reset_n && !entering_dead && run_p;
@@ -169,24 +207,38 @@ module sequencer (
 
   always_ff @(posedge slot_clk or negedge switch_reset_n)
     if (!switch_reset_n) begin
-      p_chg1 <= 1'b1;
-      p_chg2 <= 1'b1;
-      p_off1 <= 1'b1;
-      p_off2 <= 1'b1;
-      n_gnd1 <= 1'b1;
-      n_gnd2 <= 1'b1;
-      n_out1 <= 1'b0;
-      n_out2 <= 1'b0;
+      p_chg1_slot <= 1'b0;
+      p_chg2_slot <= 1'b0;
+      p_off1_slot <= 1'b1;
+      p_off2_slot <= 1'b1;
+      n_gnd1_slot <= 1'b0;
+      n_gnd2_slot <= 1'b0;
+      n_out1_slot <= 1'b0;
+      n_out2_slot <= 1'b0;
     end else begin
-      p_chg1 <= active_p && half_p;
-      p_chg2 <= active_p && !half_p;
-      p_off1 <= !(active_p && !half_p);
-      p_off2 <= !(active_p && half_p);
-      n_gnd1 <= active_n && half_n;
-      n_gnd2 <= active_n && !half_n;
-      n_out1 <= active_n && !half_n;
-      n_out2 <= active_n && half_n;
+      p_chg1_slot <= active_p && half_p;
+      p_chg2_slot <= active_p && !half_p;
+      p_off1_slot <= !(active_p && !half_p);
+      p_off2_slot <= !(active_p && half_p);
+      n_gnd1_slot <= active_n && half_n;
+      n_gnd2_slot <= active_n && !half_n;
+      n_out1_slot <= active_n && !half_n;
+      n_out2_slot <= active_n && half_n;
     end
+
+  // Park in two steps. Reset opens every switch at once, and the charge and
+  // ground switches close only when the gate sense reports all four output
+  // gates at their off levels, with no clock needed.
+  assign park_closed = park && gates_off;
+
+  assign p_chg1 = p_chg1_slot || park_closed;
+  assign p_chg2 = p_chg2_slot || park_closed;
+  assign p_off1 = p_off1_slot;
+  assign p_off2 = p_off2_slot;
+  assign n_gnd1 = n_gnd1_slot || park_closed;
+  assign n_gnd2 = n_gnd2_slot || park_closed;
+  assign n_out1 = n_out1_slot;
+  assign n_out2 = n_out2_slot;
 
   // --------------------------------------------------------------------------
   // Bottom-plate drivers
