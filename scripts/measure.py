@@ -499,6 +499,112 @@ def recycle(folder, on_start, off_start, cycles, period, cvpp, cvbb, limit):
     _print("rail_share_off_pct", 100 * figures["off"][2])
 
 
+def recovery_time(time, values, low, high, start, stop):
+    """Time from start until the waveform enters [low, high] for good before stop."""
+    keep = time <= stop
+    return settle_time(time[keep], values[keep], low, high, start)
+
+
+def level_at(time, values, at):
+    """Waveform value at a time inside the run."""
+    if not time[0] <= at <= time[-1]:
+        raise MeasureError(f"{at} lies outside the run")
+    return float(np.interp(at, time, values))
+
+
+def switch_overlap(time, ground, output, rail, level):
+    """Longest time that a ground and an output gate of one capacitor are both on."""
+    both = ((ground - rail) > level) & ((output - rail) > level)
+    longest, begin = 0.0, None
+    for index, on in enumerate(both):
+        if on and begin is None:
+            begin = time[index]
+        elif not on and begin is not None:
+            longest = max(longest, time[index] - begin)
+            begin = None
+    if begin is not None:
+        longest = max(longest, time[-1] - begin)
+    return float(longest)
+
+
+def clock_stop(folder, enable, stop_low, run_low, stop_high, run_high, en_fall,
+               low_vpp, high_vpp, low_vbb, high_vbb, settle, gate_on):
+    data = read_wrdata(os.path.join(folder, "clock_stop.dat"),
+                       ["vpp", "vbb", "idd", "clk", "clk_ok", "p_rec", "n_rec",
+                        "n_out1", "n_out2", "ngg1", "ngg2", "nog1", "nog2", "vdd"])
+    time = data["time"]
+    half = 0.5 * data["vdd"]
+    end = float(time[-1])
+    if not run_high < en_fall < end:
+        raise MeasureError("EN must fall after the second restart and inside the run")
+
+    # the case that each stop and the EN fall set up
+    _print("vpp_recycling_at_stop", float(level_at(time, data["p_rec"], stop_low + 1e-9)
+                                          > level_at(time, half, stop_low)))
+    for label, at in (("stop", stop_high), ("en_fall", en_fall)):
+        transfer = max(level_at(time, data["n_out1"], at + 1e-9),
+                       level_at(time, data["n_out2"], at + 1e-9))
+        _print(f"vbb_transfer_at_{label}", float(transfer > level_at(time, half, at)))
+
+    # park delay, and the release after the clock returns
+    for label, stop, run in (("low", stop_low, run_low), ("high", stop_high, run_high)):
+        falls = crossings(time, data["clk_ok"] - half, 0.0, False, stop, run)
+        rises = crossings(time, data["clk_ok"] - half, 0.0, True, run)
+        edges = np.sort(np.concatenate([crossings(time, data["clk"] - half, 0.0, rising, run)
+                                        for rising in (True, False)]))
+        if len(falls) != 1 or len(rises) == 0 or len(edges) == 0:
+            raise MeasureError(f"clk_ok does not fall once in the {label} stop "
+                               f"and rise after the clock returns")
+        _print(f"park_delay_{label}_ns", 1e9 * (falls[0] - stop))
+        _print(f"release_delay_{label}_ns", 1e9 * (rises[0] - edges[0]))
+
+    # rails at the end of the long stop, and their recovery after each restart
+    _print("vpp_stop_min_v", window_stats(time, data["vpp"], stop_low, run_low)[0])
+    _print("vbb_stop_max_v", window_stats(time, data["vbb"], stop_low, run_low)[1])
+    for label, run, until in (("low", run_low, stop_high), ("high", run_high, en_fall)):
+        _print(f"vpp_recovery_{label}_us",
+               1e6 * recovery_time(time, data["vpp"], low_vpp, high_vpp, run, until))
+        _print(f"vbb_recovery_{label}_us",
+               1e6 * recovery_time(time, data["vbb"], low_vbb, high_vbb, run, until))
+
+    # supply current once parked
+    begin = stop_low + settle
+    if begin >= run_low:
+        raise MeasureError("the low stop is shorter than the park's settling")
+    _print("idd_parked_ua", 1e6 * integral(time, data["idd"], begin, run_low)
+           / (run_low - begin))
+
+    # a ground switch and an output switch of one VBB capacitor on together
+    _print("vbb_switch_overlap_ns", 1e9 * max(
+        switch_overlap(time, data["ngg1"], data["nog1"], data["vbb"], gate_on),
+        switch_overlap(time, data["ngg2"], data["nog2"], data["vbb"], gate_on)))
+
+    plates = read_wrdata(os.path.join(folder, "plates.dat"), PLATE_NODES)
+    for name, value in plate_excursions(plates, enable, end).items():
+        _print(name, value)
+
+
+def supply_ramp(folder, ramp_end, low_vpp, high_vpp, low_vbb, high_vbb):
+    data = read_wrdata(os.path.join(folder, "supply_ramp.dat"),
+                       ["vpp", "vbb", "idd", "vdd", "vh", "vdd_ok", "p_lock"])
+    time = data["time"]
+    end = float(time[-1])
+    _print("vpp_recovery_us",
+           1e6 * settle_time(time, data["vpp"], low_vpp, high_vpp, ramp_end))
+    _print("vbb_recovery_us",
+           1e6 * settle_time(time, data["vbb"], low_vbb, high_vbb, ramp_end))
+
+    # supply at which the park releases
+    rises = crossings(time, data["vdd_ok"] - 0.5 * data["vdd"], 0.0, True)
+    if len(rises) != 1:
+        raise MeasureError(f"vdd_ok rises {len(rises)} times, not once")
+    _print("vdd_release_v", level_at(time, data["vdd"], rises[0]))
+
+    plates = read_wrdata(os.path.join(folder, "plates.dat"), PLATE_NODES)
+    for name, value in plate_excursions(plates, float(time[0]), end).items():
+        _print(name, value)
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -537,6 +643,23 @@ def main(argv=None):
     bench.add_argument("--cvbb", type=float, default=200e-12)
     bench.add_argument("--limit", type=float, default=0.02)
 
+    bench = benches.add_parser("clock_stop")
+    bench.add_argument("--enable", type=float, required=True)
+    bench.add_argument("--stop-low", type=float, required=True)
+    bench.add_argument("--run-low", type=float, required=True)
+    bench.add_argument("--stop-high", type=float, required=True)
+    bench.add_argument("--run-high", type=float, required=True)
+    bench.add_argument("--en-fall", type=float, required=True)
+    bench.add_argument("--settle", type=float, default=300e-9)
+    bench.add_argument("--gate-on", type=float, default=0.6)
+    bench.add_argument("--vpp", type=float, nargs=2, default=[2.85, 3.20])
+    bench.add_argument("--vbb", type=float, nargs=2, default=[-1.15, -0.85])
+
+    bench = benches.add_parser("supply_ramp")
+    bench.add_argument("--ramp-end", type=float, required=True)
+    bench.add_argument("--vpp", type=float, nargs=2, default=[2.85, 3.20])
+    bench.add_argument("--vbb", type=float, nargs=2, default=[-1.15, -0.85])
+
     args = parser.parse_args(argv)
     try:
         if args.bench == "regulate":
@@ -547,6 +670,12 @@ def main(argv=None):
         elif args.bench == "standby":
             standby(args.folder, args.start, args.stop, args.before,
                     args.after, args.period)
+        elif args.bench == "clock_stop":
+            clock_stop(args.folder, args.enable, args.stop_low, args.run_low,
+                       args.stop_high, args.run_high, args.en_fall, *args.vpp,
+                       *args.vbb, args.settle, args.gate_on)
+        elif args.bench == "supply_ramp":
+            supply_ramp(args.folder, args.ramp_end, *args.vpp, *args.vbb)
         else:
             recycle(args.folder, args.on_start, args.off_start, args.cycles,
                     args.period, args.cvpp, args.cvbb, args.limit)

@@ -481,3 +481,115 @@ def test_recycle_missing_rail_fails(tmp_path):
 def test_missing_run_fails(tmp_path):
     assert measure.main(["--folder", str(tmp_path), "regulate", "--start", "0",
                          "--stop", "1e-6"]) == 1
+
+
+# -----------------------------------------------------------------------------
+# Clock stop and supply ramp
+# -----------------------------------------------------------------------------
+
+def test_switch_overlap_is_the_longest_span():
+    time = np.arange(11.0)
+    ground = np.array([0, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0.0])
+    output = np.array([0, 0, 1, 1, 1, 0, 1, 1, 1, 1, 1.0])
+    assert measure.switch_overlap(time, ground, output, np.zeros(11), 0.5) == 2.0
+
+
+def test_switch_overlap_none():
+    time = np.arange(5.0)
+    ground = np.array([1, 1, 0, 0, 0.0])
+    output = np.array([0, 0, 0, 1, 1.0])
+    assert measure.switch_overlap(time, ground, output, np.zeros(5), 0.5) == 0.0
+
+
+def test_recovery_ends_at_its_stop():
+    time = np.linspace(0, 4e-6, 4001)
+    values = np.where(time < 1.5e-6, 2.7, 3.0)
+    values[time > 3e-6] = 2.5
+    recovery = measure.recovery_time(time, values, 2.85, 3.2, 1e-6, 2.9e-6)
+    assert recovery == pytest.approx(0.5e-6, abs=2e-9)
+
+
+def clock_stop_run(folder, clk_ok, n_out, vpp, vbb):
+    time = np.linspace(0, 2.6e-6, 26001)
+    zero = np.zeros_like(time)
+    vdd = np.full_like(time, 1.8)
+    clk = np.where(np.mod(time, 25e-9) < 12.5e-9, 1.8, 0.0)
+    clk[(time > 0.4e-6) & (time < 1.6e-6)] = 0.0
+    clk[(time > 2.0e-6) & (time < 2.3e-6)] = 1.8
+    write(folder / "clock_stop.dat",
+          ["time", "vpp", "vbb", "idd", "clk", "clk_ok", "p_rec", "n_rec", "n_out1",
+           "n_out2", "ngg1", "ngg2", "nog1", "nog2", "vdd"],
+          [time, vpp(time), vbb(time), np.full_like(time, 12e-6), clk, clk_ok(time),
+           np.where(time < 0.45e-6, 1.8, 0.0), zero, n_out(time), zero,
+           zero - 1.0, zero - 1.0, n_out(time) - 1.0, zero - 1.0, vdd])
+    write_plates(folder, time)
+    return time
+
+
+def test_clock_stop_prints_figures(tmp_path, capsys):
+    def clk_ok(time):
+        stopped = ((time > 0.47e-6) & (time < 1.6e-6)) | ((time > 2.06e-6) & (time < 2.3145e-6))
+        return np.where(stopped, 0.0, 1.8)
+
+    def n_out(time):
+        return np.where((time > 1.99e-6) & (time < 2.1e-6), 1.8, 0.0)
+
+    def vpp(time):
+        return np.where((time > 0.5e-6) & (time < 1.7e-6), 2.7, 3.0)
+
+    clock_stop_run(tmp_path, clk_ok, n_out, vpp, lambda time: np.full_like(time, -1.0))
+    measure.main(["--folder", str(tmp_path), "clock_stop", "--enable", "40e-9",
+                  "--stop-low", "0.4e-6", "--run-low", "1.6e-6", "--stop-high", "2.0e-6",
+                  "--run-high", "2.3e-6", "--en-fall", "2.5e-6"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["vpp_recycling_at_stop"]) == 1
+    assert float(figures["vbb_transfer_at_stop"]) == 1
+    assert float(figures["vbb_transfer_at_en_fall"]) == 0
+    assert float(figures["park_delay_low_ns"]) == pytest.approx(70, abs=1.5)
+    assert float(figures["park_delay_high_ns"]) == pytest.approx(60, abs=1.5)
+    # the held-high clock first falls 12.5 ns after the restart
+    assert float(figures["release_delay_high_ns"]) == pytest.approx(2, abs=0.5)
+    assert float(figures["vpp_recovery_low_us"]) == pytest.approx(0.1, abs=0.002)
+    assert float(figures["vpp_recovery_high_us"]) == 0
+    assert float(figures["idd_parked_ua"]) == pytest.approx(12)
+    assert float(figures["vbb_switch_overlap_ns"]) == 0
+
+
+def test_clock_stop_without_a_park_fails(tmp_path):
+    clock_stop_run(tmp_path, lambda time: np.full_like(time, 1.8),
+                   lambda time: np.zeros_like(time), lambda time: np.full_like(time, 3.0),
+                   lambda time: np.full_like(time, -1.0))
+    code = measure.main(["--folder", str(tmp_path), "clock_stop", "--enable", "40e-9",
+                         "--stop-low", "0.4e-6", "--run-low", "1.6e-6", "--stop-high",
+                         "2.0e-6", "--run-high", "2.3e-6", "--en-fall", "2.5e-6"])
+    assert code == 1
+
+
+def supply_ramp_run(folder, vdd_ok):
+    time = np.linspace(0, 2e-6, 2001)
+    vdd = np.clip(1.8 * (time - 20e-9) / 1e-6, 0, 1.8)
+    vpp = np.where(time < 1.4e-6, 2.0, 3.0)
+    vbb = np.where(time < 1.3e-6, -0.5, -1.0)
+    write(folder / "supply_ramp.dat",
+          ["time", "vpp", "vbb", "idd", "vdd", "vh", "vdd_ok", "p_lock"],
+          [time, vpp, vbb, np.full_like(time, 1e-4), vdd, vdd, vdd_ok(time, vdd),
+           np.zeros_like(time)])
+    write_plates(folder, time)
+
+
+def test_supply_ramp_prints_figures(tmp_path, capsys):
+    supply_ramp_run(tmp_path, lambda time, vdd: np.where(vdd > 1.62, vdd, 0.0))
+    measure.main(["--folder", str(tmp_path), "supply_ramp", "--ramp-end", "1.02e-6"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["vpp_recovery_us"]) == pytest.approx(0.38, abs=0.002)
+    assert float(figures["vbb_recovery_us"]) == pytest.approx(0.28, abs=0.002)
+    assert float(figures["vdd_release_v"]) == pytest.approx(1.62, abs=0.01)
+
+
+def test_supply_ramp_chatter_fails(tmp_path):
+    def chatter(time, vdd):
+        return np.where((vdd > 1.62) | ((time > 0.3e-6) & (time < 0.31e-6)), vdd, 0.0)
+
+    supply_ramp_run(tmp_path, chatter)
+    code = measure.main(["--folder", str(tmp_path), "supply_ramp", "--ramp-end", "1.02e-6"])
+    assert code == 1
