@@ -18,6 +18,9 @@ module whalepump_model (
   output real  vbb,
   output logic vpp_high,
   output logic vbb_low,
+  output logic clk_ok,
+  output logic vdd_ok,
+  output logic gates_off,
   output logic cmp_clk,
   output logic p_up1,
   output logic p_dn1,
@@ -37,14 +40,17 @@ module whalepump_model (
   output logic n_gnd2,
   output logic n_out1,
   output logic n_out2,
-  output logic n_rec
+  output logic n_rec,
+  output logic park
 );
 
   // --------------------------------------------------------------------------
   // Parameters from the block simulations
   // --------------------------------------------------------------------------
   // Defaults are hand figures at typical. The model bench replaces them with
-  // plusargs from the block runs at its corner.
+  // plusargs from the block runs at its corner. The monitors and the gate
+  // sense keep their defaults, figures inside their targets, until the bench
+  // passes block figures for them.
 
   localparam real C_RAIL = 200e-12;
 
@@ -64,6 +70,11 @@ module whalepump_model (
   real delay_vpp   = 1.0;      // ns from cmp_clk to a decision
   real delay_vbb   = 1.0;
 
+  real park_delay_ns  = 60.0;   // clock_monitor, last CLK edge to CLK_OK low
+  real vdd_rise       = 1.64;   // supply_monitor thresholds
+  real vdd_fall       = 1.60;
+  real sense_delay_ns = 10.0;   // gate_sense, park to GATES_OFF
+
   initial begin
     r_precharge = plusarg_real("r_precharge", r_precharge);
     i_precharge = plusarg_real("i_precharge", i_precharge);
@@ -80,6 +91,11 @@ module whalepump_model (
     offset_vbb  = plusarg_real("offset_vbb", offset_vbb);
     delay_vpp   = plusarg_real("delay_vpp", delay_vpp);
     delay_vbb   = plusarg_real("delay_vbb", delay_vbb);
+
+    park_delay_ns  = plusarg_real("park_delay_ns", park_delay_ns);
+    vdd_rise       = plusarg_real("vdd_rise", vdd_rise);
+    vdd_fall       = plusarg_real("vdd_fall", vdd_fall);
+    sense_delay_ns = plusarg_real("sense_delay_ns", sense_delay_ns);
   end
 
   // --------------------------------------------------------------------------
@@ -97,9 +113,10 @@ module whalepump_model (
   // --------------------------------------------------------------------------
   // Rails
   // --------------------------------------------------------------------------
-  // Loads and sense strings discharge the rails continuously. While VPP is
-  // below VDD the precharge switch pulls it up as a square-law device: its
-  // saturated current while VDD - VPP exceeds vdsat = 2 i_precharge r_precharge,
+  // Loads and sense strings discharge the rails continuously, in the park as
+  // well, where the output switches stay open and no transfer starts. While
+  // VPP is below VDD the precharge switch pulls it up as a square-law device:
+  // its saturated current while VDD - VPP exceeds vdsat = 2 i_precharge r_precharge,
   // and i_sat (2x - x^2), x = (VDD - VPP) / vdsat, in the triode region.
   // Above VDD the boosted supply's reservoir hangs on VPP as well.
   // Each transfer's step reaches the rail with the transfer's own time
@@ -201,37 +218,118 @@ module whalepump_model (
   end
 
   // --------------------------------------------------------------------------
+  // Clock monitor
+  // --------------------------------------------------------------------------
+  // Every CLK edge restarts the timer, and CLK_OK falls once it runs out.
+  // CLK_OK rises in the nonblocking region of the edge that restarts the
+  // clock, as the monitor does within a nanosecond, so that edge never
+  // clocks the enable synchroniser.
+
+  int clk_edges = 0;
+
+  task automatic clock_timer(input int edges);
+    #(park_delay_ns);
+    if (clk_edges == edges) clk_ok = 1'b0;
+  endtask
+
+  always @(clk) begin
+    clk_edges++;
+    clk_ok <= 1'b1;
+    fork
+      clock_timer(clk_edges);
+    join_none
+  end
+
+  // the timer also runs from time zero, once the plusargs are read
+  initial begin
+    clk_ok = 1'b1;
+    #0 clock_timer(0);
+  end
+
+  // --------------------------------------------------------------------------
+  // Supply monitor
+  // --------------------------------------------------------------------------
+  // VDD_OK starts low, as the monitor's output stage does below its own
+  // supply range, and moves only beyond the hysteresis.
+
+  function automatic logic supply_ok(input logic was_ok);
+    if (vdd > vdd_rise) return 1'b1;
+    if (vdd < vdd_fall) return 1'b0;
+    return was_ok;
+  endfunction
+
+  initial begin
+    vdd_ok = 1'b0;
+    #0 vdd_ok = supply_ok(vdd_ok);
+  end
+
+  always @(vdd) vdd_ok = supply_ok(vdd_ok);
+
+  // --------------------------------------------------------------------------
+  // Gate sense
+  // --------------------------------------------------------------------------
+  // GATES_OFF rises sense_delay_ns after the park begins with all four output
+  // switches commanded open, and falls at once when either condition ends.
+
+  logic outputs_parked;
+  int   sense_changes = 0;
+
+  assign outputs_parked = park === 1'b1 && p_off1 === 1'b1 && p_off2 === 1'b1 &&
+                          n_out1 === 1'b0 && n_out2 === 1'b0;
+
+  task automatic sense_timer(input int changes);
+    #(sense_delay_ns);
+    if (sense_changes == changes) gates_off = 1'b1;
+  endtask
+
+  initial gates_off = 1'b0;
+
+  always @(outputs_parked) begin
+    sense_changes++;
+    if (outputs_parked)
+      fork
+        sense_timer(sense_changes);
+      join_none
+    else
+      gates_off = 1'b0;
+  end
+
+  // --------------------------------------------------------------------------
   // Phase sequencer, the product RTL
   // --------------------------------------------------------------------------
 
   sequencer seq (
-    .clk      (clk),
-    .en       (en),
-    .stby     (stby),
-    .rec_en   (rec_en),
-    .reg_off  (reg_off),
-    .vpp_high (vpp_high),
-    .vbb_low  (vbb_low),
-    .cmp_clk  (cmp_clk),
-    .p_up1    (p_up1),
-    .p_dn1    (p_dn1),
-    .p_up2    (p_up2),
-    .p_dn2    (p_dn2),
-    .p_chg1   (p_chg1),
-    .p_chg2   (p_chg2),
-    .p_off1   (p_off1),
-    .p_off2   (p_off2),
-    .p_rec    (p_rec),
-    .p_lock   (p_lock),
-    .n_up1    (n_up1),
-    .n_dn1    (n_dn1),
-    .n_up2    (n_up2),
-    .n_dn2    (n_dn2),
-    .n_gnd1   (n_gnd1),
-    .n_gnd2   (n_gnd2),
-    .n_out1   (n_out1),
-    .n_out2   (n_out2),
-    .n_rec    (n_rec)
+    .clk       (clk),
+    .en        (en),
+    .clk_ok    (clk_ok),
+    .vdd_ok    (vdd_ok),
+    .stby      (stby),
+    .rec_en    (rec_en),
+    .reg_off   (reg_off),
+    .vpp_high  (vpp_high),
+    .vbb_low   (vbb_low),
+    .gates_off (gates_off),
+    .cmp_clk   (cmp_clk),
+    .p_up1     (p_up1),
+    .p_dn1     (p_dn1),
+    .p_up2     (p_up2),
+    .p_dn2     (p_dn2),
+    .p_chg1    (p_chg1),
+    .p_chg2    (p_chg2),
+    .p_off1    (p_off1),
+    .p_off2    (p_off2),
+    .p_rec     (p_rec),
+    .p_lock    (p_lock),
+    .n_up1     (n_up1),
+    .n_dn1     (n_dn1),
+    .n_up2     (n_up2),
+    .n_dn2     (n_dn2),
+    .n_gnd1    (n_gnd1),
+    .n_gnd2    (n_gnd2),
+    .n_out1    (n_out1),
+    .n_out2    (n_out2),
+    .n_rec     (n_rec),
+    .park      (park)
   );
 
 endmodule

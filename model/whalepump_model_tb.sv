@@ -45,13 +45,14 @@ module whalepump_model_tb;
     .vbb      (vbb),
     .vpp_high (),
     .vbb_low  (),
+    .clk_ok   (), .vdd_ok (), .gates_off (),
     .cmp_clk  (),
     .p_up1    (), .p_dn1  (), .p_up2  (), .p_dn2  (),
     .p_chg1   (), .p_chg2 (), .p_off1 (), .p_off2 (),
     .p_rec    (), .p_lock (),
     .n_up1    (), .n_dn1  (), .n_up2  (), .n_dn2  (),
     .n_gnd1   (), .n_gnd2 (), .n_out1 (), .n_out2 (),
-    .n_rec    ()
+    .n_rec    (), .park   ()
   );
 
   // --------------------------------------------------------------------------

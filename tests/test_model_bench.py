@@ -255,3 +255,47 @@ def test_model_open_circuit_levels(tmp_path):
     assert figures["vbb_high"] == pytest.approx(high_vbb - droop_vbb * 9.5 / 50, abs=0.002)
     assert figures["vpp_high"] - figures["vpp_low"] == pytest.approx(droop_vpp * 37.5 / 50, rel=0.02)
     assert figures["vbb_high"] - figures["vbb_low"] == pytest.approx(droop_vbb * 37.5 / 50, rel=0.02)
+
+
+# With the clock stopped low in regulation the model parks after the clock
+# timeout and closes the charge and ground switches after the sense delay.
+# The parked rails move only with their loads and sense strings: VPP above
+# VDD carries the 11 pF VH reservoir (211 pF), VBB its 200 pF. VDD ramped in
+# 1 mV steps parks below the falling threshold and releases above the
+# rising one. The monitor figures reach the model as the bench passes its
+# parameters, +name=value.
+
+def run_park_case(tmp_path, parameters):
+    binary = str(tmp_path / "park.vvp")
+    sources = [os.path.join(ROOT, "tests", "cases", "model_park_tb.sv"),
+               os.path.join(ROOT, "model", "whalepump_model.sv"),
+               os.path.join(ROOT, "rtl", "sequencer.sv")]
+    subprocess.run(["iverilog", "-g2012", "-o", binary] + sources, check=True)
+    plusargs = [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    result = subprocess.run(["vvp", "-n", binary] + plusargs, check=True,
+                            capture_output=True, text=True)
+    return model_bench.parse_figures(result.stdout)
+
+
+@pytest.mark.parametrize("parameters", [
+    {},
+    {"park_delay_ns": 83.3, "sense_delay_ns": 7.25, "vdd_rise": 1.66, "vdd_fall": 1.575},
+], ids=["defaults", "plusargs"])
+def test_model_park(tmp_path, parameters):
+    expected = {"park_delay_ns": 60.0, "sense_delay_ns": 10.0, "vdd_rise": 1.64,
+                "vdd_fall": 1.60, **parameters}
+    figures = run_park_case(tmp_path, parameters)
+    assert figures["clock_timeout_ns"] == pytest.approx(expected["park_delay_ns"], abs=0.002)
+    assert figures["park_after_clock_ns"] == pytest.approx(expected["park_delay_ns"], abs=0.002)
+    assert figures["gates_off_delay_ns"] == pytest.approx(expected["sense_delay_ns"], abs=0.002)
+    assert figures["park_during_stop"] == 1
+
+    droop_vpp = (50e-6 + figures["vpp_start_v"] / 3.0e6) * 500e-9 / 211e-12
+    rise_vbb = (50e-6 + (1.2 - figures["vbb_start_v"]) / 2.2e6) * 500e-9 / 200e-12
+    assert figures["vpp_start_v"] - figures["vpp_end_v"] == pytest.approx(droop_vpp, rel=0.01)
+    assert figures["vbb_end_v"] - figures["vbb_start_v"] == pytest.approx(rise_vbb, rel=0.01)
+
+    assert figures["park_at_low_supply"] == 1
+    assert figures["park_after_supply"] == 0
+    assert figures["vdd_falling_v"] == pytest.approx(expected["vdd_fall"] - 0.0005, abs=0.001)
+    assert figures["vdd_rising_v"] == pytest.approx(expected["vdd_rise"] + 0.0005, abs=0.001)

@@ -16,11 +16,12 @@ module model_open_circuit_tb;
   whalepump_model dut (
     .clk (clk), .en (en), .stby (1'b0), .rec_en (1'b1), .reg_off (1'b1),
     .vdd (1.8), .vref (1.2), .i_vpp (50e-6), .i_vbb (50e-6),
-    .vpp (vpp), .vbb (vbb), .vpp_high (), .vbb_low (), .cmp_clk (),
+    .vpp (vpp), .vbb (vbb), .vpp_high (), .vbb_low (), .clk_ok (), .vdd_ok (),
+    .gates_off (), .cmp_clk (),
     .p_up1 (), .p_dn1 (), .p_up2 (), .p_dn2 (), .p_chg1 (), .p_chg2 (),
     .p_off1 (), .p_off2 (), .p_rec (), .p_lock (), .n_up1 (), .n_dn1 (),
     .n_up2 (), .n_dn2 (), .n_gnd1 (), .n_gnd2 (), .n_out1 (), .n_out2 (),
-    .n_rec ()
+    .n_rec (), .park ()
   );
 
   // extremes over the last microsecond, 3 ns after each clock edge
