@@ -10,41 +10,50 @@ module sequencer_tb;
   // Clock, inputs and model
   // --------------------------------------------------------------------------
 
-  localparam real PERIOD     = 25.0;
-  localparam real HALF       = 12.5;
-  localparam real SETTLE     = 4000.0;
-  localparam real LOAD_FULL  = 50e-6;
-  localparam real LOAD_LIGHT = 5e-6;
+  localparam real PERIOD      = 25.0;
+  localparam real HALF        = 12.5;
+  localparam real SETTLE      = 4000.0;
+  localparam real RECOVERY    = 5000.0;
+  localparam real STOP        = 1000.0;
+  localparam real PARK_MARGIN = 2.0;
+  localparam real LOAD_FULL   = 50e-6;
+  localparam real LOAD_LIGHT  = 5e-6;
+  localparam real VDD_NOMINAL = 1.8;
 
   logic clk     = 1'b0;
+  bit   clock_held = 1'b0;
   logic en;
   logic stby    = 1'b0;
   logic rec_en  = 1'b1;
   logic reg_off = 1'b0;
-  real  vdd     = 1.8;
+  real  vdd     = VDD_NOMINAL;
   real  vref    = 1.2;
   real  i_vpp   = LOAD_FULL;
   real  i_vbb   = LOAD_FULL;
   real  vpp, vbb;
-  logic vpp_high, vbb_low, cmp_clk;
+  logic vpp_high, vbb_low, clk_ok, vdd_ok, gates_off, cmp_clk;
   logic p_up1, p_dn1, p_up2, p_dn2, p_chg1, p_chg2, p_off1, p_off2, p_rec, p_lock;
-  logic n_up1, n_dn1, n_up2, n_dn2, n_gnd1, n_gnd2, n_out1, n_out2, n_rec;
+  logic n_up1, n_dn1, n_up2, n_dn2, n_gnd1, n_gnd2, n_out1, n_out2, n_rec, park;
+  logic run_ok;
 
-  always #(HALF) clk = ~clk;
+  // held clock keeps its phase
+  always #(HALF) if (!clock_held) clk = ~clk;
 
   whalepump_model dut (.*);
 
+  assign run_ok = en && clk_ok && vdd_ok;
+
   // outputs in port order
-  logic [19:0] outputs;
+  logic [20:0] outputs;
   assign outputs = {cmp_clk, p_up1, p_dn1, p_up2, p_dn2, p_chg1, p_chg2, p_off1, p_off2,
                     p_rec, p_lock, n_up1, n_dn1, n_up2, n_dn2, n_gnd1, n_gnd2, n_out1,
-                    n_out2, n_rec};
+                    n_out2, n_rec, park};
 
   function automatic string output_name(input int bit_index);
-    string names [20] = '{"cmp_clk", "p_up1", "p_dn1", "p_up2", "p_dn2", "p_chg1", "p_chg2",
+    string names [21] = '{"cmp_clk", "p_up1", "p_dn1", "p_up2", "p_dn2", "p_chg1", "p_chg2",
                           "p_off1", "p_off2", "p_rec", "p_lock", "n_up1", "n_dn1", "n_up2",
-                          "n_dn2", "n_gnd1", "n_gnd2", "n_out1", "n_out2", "n_rec"};
-    return names[19 - bit_index];
+                          "n_dn2", "n_gnd1", "n_gnd2", "n_out1", "n_out2", "n_rec", "park"};
+    return names[20 - bit_index];
   endfunction
 
   // Each pump by index, 0 for VPP in the low nibble and 1 for VBB in the high
@@ -60,7 +69,8 @@ module sequencer_tb;
   string pump_name [2] = '{"VPP", "VBB"};
 
   // park and release patterns
-  localparam logic [19:0] PARK             = 20'b0_0101_1111_00_1010_1100_0;
+  localparam logic [20:0] PARK             = 21'b0_0101_1111_00_1010_1100_0_1;
+  localparam logic [20:0] PARK_OPEN        = 21'b0_0101_0011_00_1010_0000_0_1;
   localparam logic [7:0]  PARK_DRIVERS     = 8'b1010_0101;
   localparam logic [7:0]  PHASE_A_DRIVERS  = 8'b0110_1001;
   localparam logic [7:0]  PHASE_A_SWITCHES = 8'b0110_0110;
@@ -78,6 +88,11 @@ module sequencer_tb;
     return value > target - 0.05 && value < target + 0.05;
   endfunction
 
+  // park state of either step
+  function automatic logic [20:0] park_outputs();
+    return gates_off === 1'b1 ? PARK : PARK_OPEN;
+  endfunction
+
   task automatic fail(input string message);
     failures++;
     if (failures <= shown) $display("FAIL %0.3f ns: %s", $realtime, message);
@@ -87,11 +102,17 @@ module sequencer_tb;
   // Reference model
   // --------------------------------------------------------------------------
   // A slot-level model of the sequencer from its specification. Slots count
-  // 0 to 3 (phase A, dead, phase B, dead) from the release. After EN rises
-  // the first clock edge only leaves the synchroniser, the second opens every
-  // top-plate switch and the third starts phase A. STBY is taken at one slot
-  // boundary and sets the length of the slot that starts at the next. The
-  // decisions, REC_EN and REG_OFF are taken at mid last period of a dead slot.
+  // 0 to 3 (phase A, dead, phase B, dead) from the release. Once EN, CLK_OK
+  // and VDD_OK are all high, the first clock edge only enters the
+  // synchroniser, the second ends the park and opens every top-plate switch,
+  // the third lets the slot logic out of reset with the switches still open,
+  // and the fourth starts phase A. STBY is taken at one slot boundary and
+  // sets the length of the slot that starts at the next. The decisions,
+  // REC_EN and REG_OFF are taken at mid last period of a dead slot. The
+  // fourth report in a row of a rail inside target clears its pump's lock.
+
+  localparam int RELEASE_EDGES = 4;
+  localparam int LOCK_REPORTS  = 4;
 
   int  release_count = 0;
   int  period        = 0;
@@ -103,6 +124,7 @@ module sequencer_tb;
   bit  half     [2];
   bit  run      [2];
   bit  reached  [2];
+  int  inside_reports [2];
   bit  armed    [2];
   bit  ran      [2];
   int  transfer [2];
@@ -129,6 +151,7 @@ module sequencer_tb;
       half[pump]           = 1'b0;
       run[pump]            = 1'b1;
       reached[pump]        = 1'b0;
+      inside_reports[pump] = 0;
       armed[pump]          = 1'b0;
       ran[pump]            = 1'b0;
       transfer[pump]       = 0;
@@ -156,15 +179,15 @@ module sequencer_tb;
   endtask
 
   initial model_reset();
-  always @(negedge en) model_reset();
+  always @(negedge run_ok) model_reset();
 
   always @(posedge clk) begin
     bit boundary;
     boundary = 1'b1;
-    if (en) begin
-      if (release_count < 3) begin
+    if (run_ok) begin
+      if (release_count < RELEASE_EDGES) begin
         release_count++;
-        if (release_count == 3) begin
+        if (release_count == RELEASE_EDGES) begin
           period       = 0;
           slot_periods = stby_seen ? 4 : 1;
           slot         = 0;
@@ -186,7 +209,7 @@ module sequencer_tb;
   end
 
   always @(negedge clk)
-    if (en && release_count == 3 && dead && period == slot_periods - 1) begin
+    if (run_ok && release_count == RELEASE_EDGES && dead && period == slot_periods - 1) begin
       sample_beyond[0]  = vpp_high;
       sample_beyond[1]  = vbb_low;
       sample_reached[0] = reached[0];
@@ -194,32 +217,36 @@ module sequencer_tb;
       sample_rec_en     = rec_en;
       sample_reg_off    = reg_off;
       for (int pump = 0; pump < 2; pump++) begin
-        armed[pump]   = rec_en && reached[pump];
-        run[pump]     = reg_off || !sample_beyond[pump];
-        reached[pump] = reached[pump] || sample_beyond[pump];
+        armed[pump]  = rec_en && reached[pump];
+        run[pump]    = reg_off || !sample_beyond[pump];
+        inside_reports[pump] = sample_beyond[pump] ? 0 : inside_reports[pump] + 1;
+        if (sample_beyond[pump])             reached[pump] = 1'b1;
+        else if (inside_reports[pump] >= LOCK_REPORTS) reached[pump] = 1'b0;
       end
       sampled = 1'b1;
     end
 
   // expected outputs in port order
-  function automatic logic [19:0] expected_outputs();
+  function automatic logic [20:0] expected_outputs();
     logic up [2][3], dn [2][3];
     logic p_chg [3], p_off [3], n_gnd [3], n_out [3], rec [2];
+    logic parked;
     int   other;
 
     // release
-    if (release_count < 3) begin
+    if (release_count < RELEASE_EDGES) begin
+      parked = release_count < 2;
       for (int cap = 1; cap <= 2; cap++) begin
         up[0][cap] = 1'b0;  dn[0][cap] = 1'b1;
         up[1][cap] = 1'b1;  dn[1][cap] = 1'b0;
-        p_chg[cap] = release_count < 2;
+        p_chg[cap] = parked && gates_off;
         p_off[cap] = 1'b1;
-        n_gnd[cap] = release_count < 2;
+        n_gnd[cap] = parked && gates_off;
         n_out[cap] = 1'b0;
       end
       return {1'b0, up[0][1], dn[0][1], up[0][2], dn[0][2], p_chg[1], p_chg[2],
               p_off[1], p_off[2], 1'b0, reached[0], up[1][1], dn[1][1], up[1][2],
-              dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], 1'b0};
+              dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], 1'b0, parked};
     end
 
     // held driver levels
@@ -263,14 +290,14 @@ module sequencer_tb;
 
     return {dead, up[0][1], dn[0][1], up[0][2], dn[0][2], p_chg[1], p_chg[2],
             p_off[1], p_off[2], rec[0], reached[0], up[1][1], dn[1][1], up[1][2],
-            dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], rec[1]};
+            dn[1][2], n_gnd[1], n_gnd[2], n_out[1], n_out[2], rec[1], 1'b0};
   endfunction
 
   task automatic compare_with_model;
-    logic [19:0] expected;
+    logic [20:0] expected;
     expected = expected_outputs();
     checks++;
-    for (int bit_index = 0; bit_index < 20; bit_index++)
+    for (int bit_index = 0; bit_index < 21; bit_index++)
       if (outputs[bit_index] !== expected[bit_index])
         fail($sformatf("%s is %b, model expects %b (%s)", output_name(bit_index),
                        outputs[bit_index], expected[bit_index], slot_names[slot]));
@@ -291,13 +318,9 @@ module sequencer_tb;
 
   real closed_at [8];
   real opened_at [8];
-  real en_fall_time  = -1.0e9;
-  int  en_falls      = 0;
+  int  park_requests = 0;
 
-  always @(negedge en) begin
-    en_fall_time = $realtime;
-    en_falls++;
-  end
+  always @(negedge run_ok) park_requests++;
 
   genvar watched;
   generate
@@ -313,9 +336,9 @@ module sequencer_tb;
   endgenerate
 
   // two changes of one output at one instant
-  real output_change_time [20];
+  real output_change_time [21];
   generate
-    for (watched = 0; watched < 20; watched++) begin : glitch_watch
+    for (watched = 0; watched < 21; watched++) begin : glitch_watch
       initial output_change_time[watched] = -1.0;
       always @(outputs[watched]) begin
         if ($realtime > 1.0 && $realtime == output_change_time[watched])
@@ -333,9 +356,9 @@ module sequencer_tb;
   // edge, and the drivers may float or resume at the edge where recycling
   // closes or opens, because the plate driver and the recycling gate driver
   // make those gaps themselves. A top-plate switch must close at least one
-  // clock period after its partner opened, except at EN fall, where the
-  // asynchronous park closes the charge and ground switches at the instant
-  // the output switches open.
+  // clock period after its partner opened. In the park the charge and ground
+  // switches close without a clock, with GATES_OFF high and at least the
+  // sense delay after the output switches opened.
 
   function automatic logic [3:0] pump_drivers(input int pump);
     return pump == 0 ? drivers[3:0] : drivers[7:4];
@@ -363,7 +386,7 @@ module sequencer_tb;
 
   task automatic check_unknowns;
     if ($realtime > 2.0 && $isunknown(outputs))
-      for (int bit_index = 0; bit_index < 20; bit_index++)
+      for (int bit_index = 0; bit_index < 21; bit_index++)
         if ($isunknown(outputs[bit_index])) begin
           reset_unknowns++;
           if (reset_unknowns <= 10)
@@ -371,31 +394,11 @@ module sequencer_tb;
         end
   endtask
 
-  task automatic check_rules;
-    bit released, phase;
-    int cap;
-
-    check_unknowns();
-
-    // park
-    if (en === 1'b0) begin
-      if ($realtime > 2.0 && outputs !== PARK)
-        fail($sformatf("park state wrong with EN low: %b", outputs));
-      return;
-    end
-    if (en !== 1'b1) return;
-
-    released = release_count == 3;
-    phase    = released && !dead;
-
-    // slot order
-    if (released && cmp_clk !== dead)
-      fail($sformatf("cmp_clk %b in %s", cmp_clk, slot_names[slot]));
-
+  task automatic check_break_before_make;
     for (int pump = 0; pump < 2; pump++) begin
 
-      // break before make, levels
-      for (cap = 1; cap <= 2; cap++) begin
+      // levels
+      for (int cap = 1; cap <= 2; cap++) begin
         if (up(pump, cap) && dn(pump, cap))
           fail($sformatf("%s driver %0d has up and dn both high", pump_name[pump], cap));
         if (charge_closed(pump, cap) && output_closed(pump, cap))
@@ -403,17 +406,52 @@ module sequencer_tb;
                          pump_name[pump], cap));
       end
 
-      // break before make, one edge
+      // one edge
       for (int index = 0; index < 4; index++) begin
-        int bit_index, partner;
+        int  bit_index, partner;
+        real gap;
         bit_index = 4 * pump + index;
         partner   = bit_index ^ 1;
-        if (switches[bit_index] === 1'b1 && closed_at[bit_index] > $realtime - 0.002 &&
-            closed_at[bit_index] != en_fall_time &&
-            closed_at[bit_index] - opened_at[partner] < PERIOD - 0.01)
-          fail($sformatf("%s closed %0.3f ns after %s opened", switch_name(bit_index),
-                         closed_at[bit_index] - opened_at[partner], switch_name(partner)));
+        gap       = closed_at[bit_index] - opened_at[partner];
+        if (switches[bit_index] === 1'b1 && closed_at[bit_index] > $realtime - 0.002) begin
+          if (park === 1'b1) begin
+            if (gates_off !== 1'b1)
+              fail($sformatf("%s closed in the park before GATES_OFF", switch_name(bit_index)));
+            else if (gap < dut.sense_delay_ns - 0.01)
+              fail($sformatf("%s closed in the park %0.3f ns after %s opened",
+                             switch_name(bit_index), gap, switch_name(partner)));
+          end else if (gap < PERIOD - 0.01)
+            fail($sformatf("%s closed %0.3f ns after %s opened", switch_name(bit_index),
+                           gap, switch_name(partner)));
+        end
       end
+    end
+  endtask
+
+  task automatic check_rules;
+    bit released, phase;
+    int cap;
+
+    check_unknowns();
+    check_break_before_make();
+
+    // park
+    if (run_ok === 1'b0) begin
+      if ($realtime > 2.0 && outputs !== park_outputs())
+        fail($sformatf("park state wrong (EN %b, CLK_OK %b, VDD_OK %b, GATES_OFF %b): %b",
+                       en, clk_ok, vdd_ok, gates_off, outputs));
+      return;
+    end
+    if (run_ok !== 1'b1) return;
+
+    released = release_count == RELEASE_EDGES;
+    phase    = released && !dead;
+
+    // slot order
+    if (released && cmp_clk !== dead)
+      fail($sformatf("cmp_clk %b in %s", cmp_clk, slot_names[slot]));
+
+    for (int pump = 0; pump < 2; pump++) begin
 
       // dead slots
       if ((cmp_clk === 1'b1 || (released && dead)) && pump_switches(pump) !== 4'b0000)
@@ -472,7 +510,7 @@ module sequencer_tb;
     end
   endtask
 
-  always @(outputs or en) begin
+  always @(outputs or run_ok) begin
     #0.001;
     check_rules();
   end
@@ -483,7 +521,7 @@ module sequencer_tb;
 
   always @(clk) begin
     #6;
-    if (en === 1'b1 && release_count == 3) begin
+    if (run_ok === 1'b1 && release_count == RELEASE_EDGES) begin
       compare_with_model();
       if (dead && !sampled) begin
         held_drivers[0] = pump_drivers(0);
@@ -514,10 +552,10 @@ module sequencer_tb;
     slot_steady = $realtime - stby_change_time > 4 * PERIOD + 1.0;
   endtask
 
-  always @(negedge en) slot_start = -1.0;
+  always @(negedge run_ok) slot_start = -1.0;
 
   always @(cmp_clk)
-    if (en === 1'b1) begin
+    if (run_ok === 1'b1) begin
       if (slot_start >= 0.0) begin
         real length;
         length = $realtime - slot_start;
@@ -535,32 +573,41 @@ module sequencer_tb;
   // Release
   // --------------------------------------------------------------------------
 
-  int releases = 0;
+  int  releases     = 0;
+  real release_time = 0.0;
 
   task automatic check_release;
-    int falls;
-    falls = en_falls;
+    int requests;
+    requests = park_requests;
 
     @(posedge clk) #0.001;
-    if (en_falls != falls) return;
+    if (park_requests != requests) return;
     if (outputs !== PARK)
-      fail($sformatf("first clock after EN rose left the park state: %b", outputs));
+      fail($sformatf("first clock of the release left the park state: %b", outputs));
+
+    for (int edge_index = 2; edge_index <= 3; edge_index++) begin
+      @(posedge clk) #0.001;
+      if (park_requests != requests) return;
+      if (park !== 1'b0 || switches !== 8'h00 || drivers !== PARK_DRIVERS)
+        fail($sformatf("clock %0d of the release: park %b, switches %b, drivers %b",
+                       edge_index, park, switches, drivers));
+    end
 
     @(posedge clk) #0.001;
-    if (en_falls != falls) return;
-    if (switches !== 8'h00 || drivers !== PARK_DRIVERS)
-      fail($sformatf("second clock after EN rose: switches %b, drivers %b", switches, drivers));
-
-    @(posedge clk) #0.001;
-    if (en_falls != falls) return;
+    if (park_requests != requests) return;
     if (switches !== PHASE_A_SWITCHES || drivers !== PHASE_A_DRIVERS || cmp_clk !== 1'b0)
-      fail($sformatf("third clock after EN rose did not start phase A: switches %b, drivers %b",
+      fail($sformatf("fourth clock of the release did not start phase A: switches %b, drivers %b",
                      switches, drivers));
     begin_slot();
     releases++;
   endtask
 
-  always @(posedge en) fork check_release(); join_none
+  always @(posedge run_ok) begin
+    release_time = $realtime;
+    fork
+      check_release();
+    join_none
+  end
 
   // --------------------------------------------------------------------------
   // Recycling pulses
@@ -569,6 +616,7 @@ module sequencer_tb;
   // half a period in either mode.
 
   real rec_rise [2] = '{0.0, 0.0};
+  real rec_fall [2] = '{0.0, 0.0};
   int  recycles [2] = '{0, 0};
   int  rec_held_off = 0;
 
@@ -576,7 +624,8 @@ module sequencer_tb;
   always @(posedge n_rec) rec_rise[1] = $realtime;
 
   task automatic check_rec_fall(input int pump);
-    if (en !== 1'b1) return;
+    rec_fall[pump] = $realtime;
+    if (run_ok !== 1'b1) return;
     recycles[pump]++;
     if (cmp_clk !== 1'b0)
       fail($sformatf("%s recycling opened inside the dead slot", pump_name[pump]));
@@ -589,7 +638,7 @@ module sequencer_tb;
 
   // dead slots in which REC_EN alone held recycling off
   always @(negedge clk)
-    if (en && release_count == 3 && dead && period == slot_periods - 1) begin
+    if (run_ok && release_count == RELEASE_EDGES && dead && period == slot_periods - 1) begin
       #0.001;
       for (int pump = 0; pump < 2; pump++)
         if (!sample_rec_en && sample_reached[pump] && (sample_reg_off || !sample_beyond[pump]))
@@ -608,14 +657,14 @@ module sequencer_tb;
   int last_cap [2]      = '{0, 0};
   bit skipped_since [2] = '{1'b0, 1'b0};
 
-  always @(negedge en) begin
+  always @(negedge run_ok) begin
     last_cap      = '{0, 0};
     skipped_since = '{1'b0, 1'b0};
   end
 
   always @(posedge clk) begin
     #6.002;
-    if (en === 1'b1 && release_count == 3 && !dead && period == 0)
+    if (run_ok === 1'b1 && release_count == RELEASE_EDGES && !dead && period == 0)
       for (int pump = 0; pump < 2; pump++) begin
         int cap;
         cap = output_closed(pump, 1) === 1'b1 ? 1 : output_closed(pump, 2) === 1'b1 ? 2 : 0;
@@ -645,7 +694,7 @@ module sequencer_tb;
   // the edge, and the decisions 1.5 ns after it.
 
   always @(posedge cmp_clk)
-    if (en === 1'b1) begin
+    if (run_ok === 1'b1) begin
       real tap_vpp, tap_vbb, rail_vpp, rail_vbb;
       #0.5;
       rail_vpp = vpp;
@@ -663,9 +712,10 @@ module sequencer_tb;
   // Regulation window
   // --------------------------------------------------------------------------
   // Held in fast mode with regulation on and 50 uA on both rails, once these
-  // conditions have lasted SETTLE since EN rose or the last change. SETTLE
-  // covers the slowest recovery, VBB pulled back from the inverter's open
-  // level of -1.8 V after REG_OFF, about 3.2 us at 50 uA.
+  // conditions have lasted SETTLE since the release or the last change.
+  // SETTLE covers the slowest recovery, VBB pulled back from the inverter's
+  // open level of -1.8 V after REG_OFF, about 3.2 us at 50 uA. Both pumps
+  // must hold their lock there.
 
   real settle_start   = 0.0;
   real vpp_min = 1e9, vpp_max = -1e9, vbb_min = 1e9, vbb_max = -1e9;
@@ -673,11 +723,15 @@ module sequencer_tb;
   bit  vpp_outside    = 1'b0;
   bit  vbb_outside    = 1'b0;
 
-  always @(en or stby or reg_off or i_vpp or i_vbb) settle_start = $realtime;
+  always @(run_ok or stby or reg_off or i_vpp or i_vbb) settle_start = $realtime;
+
+  function automatic bit in_windows();
+    return vpp >= 2.85 && vpp <= 3.20 && vbb >= -1.15 && vbb <= -0.85;
+  endfunction
 
   always @(posedge clk) begin
     bit settled;
-    settled = en === 1'b1 && !stby && !reg_off && i_vpp == LOAD_FULL && i_vbb == LOAD_FULL &&
+    settled = run_ok === 1'b1 && !stby && !reg_off && i_vpp == LOAD_FULL && i_vbb == LOAD_FULL &&
               $realtime - settle_start >= SETTLE;
     if (settled) begin
       window_samples++;
@@ -691,7 +745,64 @@ module sequencer_tb;
         fail($sformatf("VBB %0.4f V outside -1.15 to -0.85 V in regulation", vbb));
       vpp_outside = vpp < 2.85 || vpp > 3.20;
       vbb_outside = vbb < -1.15 || vbb > -0.85;
+      if (p_lock !== 1'b1 || !reached[1])
+        fail($sformatf("lock lost in regulation (VPP %b, VBB %b)", p_lock, reached[1]));
     end
+  end
+
+  // --------------------------------------------------------------------------
+  // Monitors and gate sense
+  // --------------------------------------------------------------------------
+  // CLK_OK falls the park delay after the last CLK edge and rises only at an
+  // edge. VDD_OK follows VDD beyond its hysteresis. GATES_OFF rises the sense
+  // delay after the park begins and falls with it.
+
+  real clk_edge_time      = 0.0;
+  real park_rise_time     = -1.0e9;
+  real gates_off_rise_time = -1.0e9;
+  int  park_entries       = 0;
+  int  lock_falls         = 0;
+
+  function automatic bit on_time(input real value, input real target);
+    return value > target - 0.002 && value < target + 0.002;
+  endfunction
+
+  always @(clk) clk_edge_time = $realtime;
+
+  always @(posedge park) begin
+    park_rise_time = $realtime;
+    park_entries++;
+  end
+
+  always @(negedge p_lock) lock_falls++;
+
+  always @(negedge clk_ok)
+    if (!on_time($realtime - clk_edge_time, dut.park_delay_ns))
+      fail($sformatf("CLK_OK fell %0.3f ns after the last CLK edge", $realtime - clk_edge_time));
+
+  always @(posedge clk_ok)
+    if ($realtime > 0.0 && $realtime != clk_edge_time)
+      fail("CLK_OK rose away from a CLK edge");
+
+  always @(vdd_ok)
+    if ($realtime > 0.0 && !(vdd_ok === 1'b1 ? vdd > dut.vdd_rise : vdd < dut.vdd_fall))
+      fail($sformatf("VDD_OK %b with VDD %0.3f V", vdd_ok, vdd));
+
+  always @(vdd) begin
+    #0.001;
+    if ((vdd > dut.vdd_rise && vdd_ok !== 1'b1) || (vdd < dut.vdd_fall && vdd_ok !== 1'b0))
+      fail($sformatf("VDD_OK %b with VDD %0.3f V", vdd_ok, vdd));
+  end
+
+  always @(posedge gates_off) begin
+    gates_off_rise_time = $realtime;
+    if (park !== 1'b1 || !on_time($realtime - park_rise_time, dut.sense_delay_ns))
+      fail($sformatf("GATES_OFF rose %0.3f ns after the park began", $realtime - park_rise_time));
+  end
+
+  always @(negedge park) begin
+    #0.001;
+    if (gates_off !== 1'b0) fail("GATES_OFF still high after the park");
   end
 
   // --------------------------------------------------------------------------
@@ -734,6 +845,243 @@ module sequencer_tb;
     endcase
   endfunction
 
+  // --------------------------------------------------------------------------
+  // Park cases
+  // --------------------------------------------------------------------------
+  // A park must begin within PARK_MARGIN of the instant it is due, open every
+  // switch, and close the charge and ground switches once GATES_OFF rises.
+  // After the release both rails must be back in their windows within
+  // RECOVERY.
+
+  int  clock_stops     = 0;
+  int  supply_parks    = 0;
+  int  supply_dips     = 0;
+  real clock_low_recovery_us  = -1.0;
+  real clock_high_recovery_us = -1.0;
+  real supply_recovery_us     = -1.0;
+  real en_transfer_recovery_us = -1.0;
+  real false_report_settle_us = -1.0;
+  real false_report_vpp       = -1.0;
+  int  false_report_decisions = -1;
+
+  task automatic check_park_steps(input string cause, input real due);
+    while (park !== 1'b1 && $realtime < due + PARK_MARGIN) #0.01;
+    if (park !== 1'b1) begin
+      fail($sformatf("%s: no park %0.1f ns after it was due", cause, PARK_MARGIN));
+      return;
+    end
+    if (park_rise_time < due - 0.002)
+      fail($sformatf("%s: park %0.3f ns early", cause, due - park_rise_time));
+
+    // every switch open
+    #0.001;
+    if (switches !== 8'h00 || drivers !== PARK_DRIVERS || recycling !== 2'b00 || cmp_clk !== 1'b0)
+      fail($sformatf("%s: first park step with switches %b, drivers %b, recycling %b",
+                     cause, switches, drivers, recycling));
+
+    // charge and ground switches closed
+    while (gates_off !== 1'b1 && $realtime < park_rise_time + dut.sense_delay_ns + PARK_MARGIN)
+      #0.01;
+    #0.001;
+    if (outputs !== PARK)
+      fail($sformatf("%s: second park step with outputs %b", cause, outputs));
+  endtask
+
+  task automatic await_windows(input string cause, input real start, output real taken_us);
+    while (!in_windows() && $realtime - start < RECOVERY) @(posedge clk);
+    if (!in_windows())
+      fail($sformatf("%s: rails at %0.3f and %0.3f V, not in their windows %0.1f us after the release",
+                     cause, vpp, vbb, ($realtime - start) / 1000.0));
+    taken_us = ($realtime - start) / 1000.0;
+  endtask
+
+  // the loads must have pulled both rails out, or the restart shows nothing
+  task automatic check_rails_left(input string cause);
+    if (vpp >= 2.85 || vbb <= -0.85)
+      fail($sformatf("%s: rails at %0.3f and %0.3f V at the end of the park", cause, vpp, vbb));
+  endtask
+
+  task automatic check_restart(input string cause, output real taken_us);
+    int  count;
+    real start;
+    count = releases;
+    start = $realtime;
+    while (releases == count && $realtime - start < 10 * PERIOD) @(posedge clk);
+    if (releases == count) begin
+      fail($sformatf("%s: no release", cause));
+      return;
+    end
+    await_windows(cause, release_time, taken_us);
+  endtask
+
+  task automatic stop_clock(input string cause, output real taken_us);
+    real stop_edge;
+    bit  closed [2];
+    stop_edge  = clk_edge_time;
+    closed[0]  = p_rec === 1'b1;
+    closed[1]  = n_rec === 1'b1;
+    clock_held = 1'b1;
+    clock_stops++;
+
+    check_park_steps(cause, stop_edge + dut.park_delay_ns);
+    for (int pump = 0; pump < 2; pump++)
+      if (closed[pump] && (recycling[pump] !== 1'b0 ||
+                           rec_fall[pump] - stop_edge > dut.park_delay_ns + PARK_MARGIN))
+        fail($sformatf("%s: %s recycling still closed %0.3f ns after the last edge", cause,
+                       pump_name[pump], $realtime - stop_edge));
+
+    // resume on the clock's own grid
+    #(stop_edge + STOP - HALF / 2 - $realtime);
+    if (outputs !== PARK)
+      fail($sformatf("%s: park not held through the stop: %b", cause, outputs));
+    check_rails_left(cause);
+    clock_held = 1'b0;
+    check_restart(cause, taken_us);
+  endtask
+
+  task automatic stop_clock_in_recycling;
+    repeat (400) begin
+      @(negedge clk) #0.5;
+      if (p_rec === 1'b1 && n_rec === 1'b1) begin
+        stop_clock("CLK held low with recycling closed", clock_low_recovery_us);
+        return;
+      end
+    end
+    fail("no dead slot with both pumps recycling");
+  endtask
+
+  task automatic stop_clock_in_phase;
+    repeat (400) begin
+      @(posedge clk) #0.5;
+      if (cmp_clk === 1'b0 && (output_closed(0, 1) || output_closed(0, 2)) &&
+          (output_closed(1, 1) || output_closed(1, 2))) begin
+        stop_clock("CLK held high in a phase slot", clock_high_recovery_us);
+        return;
+      end
+    end
+    fail("no phase slot with both pumps transferring");
+  endtask
+
+  task automatic drop_en_in_vbb_transfer;
+    int cap;
+    repeat (400) begin
+      @(posedge clk) #3;
+      if (cmp_clk === 1'b0 && (output_closed(1, 1) || output_closed(1, 2))) begin
+        cap = output_closed(1, 1) ? 1 : 2;
+        en = 1'b0;
+        en_pulses++;
+        check_park_steps("EN fall in a VBB transfer", $realtime);
+
+        // ground switches close only once the output gate is off
+        for (int ground = 5; ground <= 7; ground += 2)
+          if (closed_at[ground] < gates_off_rise_time ||
+              closed_at[ground] - opened_at[cap == 1 ? 6 : 4] < dut.sense_delay_ns - 0.002)
+            fail($sformatf("%s closed %0.3f ns after VBB output switch %0d opened",
+                           switch_name(ground), closed_at[ground] - opened_at[cap == 1 ? 6 : 4],
+                           cap));
+
+        wait_periods(8);
+        en = 1'b1;
+        check_restart("EN fall in a VBB transfer", en_transfer_recovery_us);
+        return;
+      end
+    end
+    fail("no phase slot with a VBB transfer");
+  endtask
+
+  task automatic dip_supply;
+    real middle;
+    int  requests;
+    middle   = (dut.vdd_rise + dut.vdd_fall) / 2.0;
+    requests = park_requests;
+
+    // inside the hysteresis
+    vdd = middle;
+    wait_periods(20);
+    if (park_requests != requests) fail("VDD inside the hysteresis parked the pumps");
+
+    // below the falling threshold, back into the hysteresis, then restored
+    vdd = dut.vdd_fall - 0.05;
+    supply_parks++;
+    check_park_steps("VDD below its falling threshold", $realtime);
+    wait_periods(20);
+    vdd = middle;
+    wait_periods(20);
+    if (park !== 1'b1) fail("VDD back inside the hysteresis ended the park");
+    check_rails_left("VDD below its falling threshold");
+    vdd = VDD_NOMINAL;
+    check_restart("VDD restored", supply_recovery_us);
+  endtask
+
+  // bounded, so that a sequencer that never leaves its phase slots still ends
+  task automatic await_cmp_clk(input logic level, output bit found);
+    found = 1'b0;
+    for (int edge_index = 0; edge_index < 40 && !found; edge_index++) begin
+      @(posedge clk) #0.001;
+      found = cmp_clk === level;
+    end
+    if (!found) fail($sformatf("cmp_clk not %b within 40 clock periods", level));
+  endtask
+
+  // The report is forced after the bench's comparator check of the first
+  // decision and released at the end of its dead slot, before the next.
+  task automatic false_vpp_report(input real start);
+    bit found;
+
+    await_cmp_clk(1'b1, found);
+    if (!found) return;
+    #(HALF / 2);
+    false_report_vpp = vpp;
+    if (vpp >= 2.85) fail($sformatf("VPP already at %0.3f V at the first decision", vpp));
+    force dut.vpp_high = 1'b1;
+    await_cmp_clk(1'b0, found);
+    release dut.vpp_high;
+    if (p_lock !== 1'b1) fail("a VPP report beyond target left LOCK low");
+
+    false_report_decisions = 0;
+    while (found && p_lock === 1'b1 && false_report_decisions < 2 * LOCK_REPORTS) begin
+      await_cmp_clk(1'b1, found);
+      await_cmp_clk(1'b0, found);
+      false_report_decisions++;
+    end
+    if (p_lock === 1'b1 || false_report_decisions > LOCK_REPORTS)
+      fail($sformatf("LOCK still high %0d decisions after a false VPP report",
+                     false_report_decisions));
+    await_windows("start-up after a false VPP report", start, false_report_settle_us);
+  endtask
+
+  task automatic hold_lock_in_reg_off;
+    int falls, overrides;
+    falls     = lock_falls;
+    overrides = reg_off_overrides;
+    if (p_lock !== 1'b1) fail("LOCK low as REG_OFF rose");
+    reg_off = 1'b1;
+    wait_periods(80);
+    if (lock_falls != falls || p_lock !== 1'b1)
+      fail("LOCK fell with REG_OFF high and VPP beyond target");
+    if (reg_off_overrides - overrides < LOCK_REPORTS)
+      fail("too few VPP reports beyond target with REG_OFF high");
+    reg_off = 1'b0;
+  endtask
+
+  task automatic random_clock_stop;
+    real stop_edge;
+    int  skipped;
+    stop_edge  = clk_edge_time;
+    skipped    = int'($ceil(dut.park_delay_ns / HALF)) + random_range(0, 24);
+    clock_held = 1'b1;
+    clock_stops++;
+    #(stop_edge + skipped * HALF + HALF / 2 - $realtime);
+    clock_held = 1'b0;
+  endtask
+
+  task automatic random_supply_dip(input int low_edges);
+    vdd = dut.vdd_fall - 0.05;
+    supply_dips++;
+    wait_edges(low_edges);
+    vdd = VDD_NOMINAL;
+  endtask
+
   initial begin
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("mode_changes=%d", mode_changes));
@@ -744,7 +1092,8 @@ module sequencer_tb;
     wait_periods(8);
     en = 1'b1;
 
-    // start-up and regulation, fast mode, 50 uA
+    // start-up with a false VPP report, then regulation, fast mode, 50 uA
+    false_vpp_report($realtime);
     wait_periods(240);
 
     // standby at 5 uA
@@ -762,20 +1111,30 @@ module sequencer_tb;
     // recycling off, then regulation off
     rec_en = 1'b0;
     wait_periods(80);
-    rec_en  = 1'b1;
-    reg_off = 1'b1;
-    wait_periods(80);
-    reg_off = 1'b0;
-    wait_periods(120);
+    rec_en = 1'b1;
+    hold_lock_in_reg_off();
+    wait_periods(160);
+
+    // parks from regulation
+    stop_clock_in_recycling();
+    wait_periods(200);
+    stop_clock_in_phase();
+    wait_periods(200);
+    dip_supply();
+    wait_periods(200);
+    drop_en_in_vbb_transfer();
+    wait_periods(200);
 
     // random mode changes
     for (int change = 0; change < mode_changes; change++) begin
-      case (random_range(0, 11))
+      case (random_range(0, 13))
         0, 1, 2: stby    = !stby;
         3, 4:    rec_en  = !rec_en;
         5:       reg_off = !reg_off;
         6, 7:    i_vpp   = random_load();
         8, 9:    i_vbb   = random_load();
+        12:      random_clock_stop();
+        13:      random_supply_dip(random_range(1, 24));
         default: pulse_en(random_range(1, 24));
       endcase
       case (random_range(0, 9))
@@ -811,6 +1170,8 @@ module sequencer_tb;
     if (reg_off_overrides == 0) fail("no phase run by REG_OFF against its comparator");
     if (en_falls_standby == 0)  fail("no EN fall in standby");
     if (window_samples == 0)    fail("no sample in the regulation window");
+    if (clock_stops < 3)        fail("no random clock stop");
+    if (supply_dips == 0)       fail("no random supply dip");
 
     $display("checks = %0d", checks);
     $display("slots_fast = %0d", slots_fast);
@@ -827,6 +1188,16 @@ module sequencer_tb;
     $display("reg_off_overrides = %0d", reg_off_overrides);
     $display("en_pulses = %0d", en_pulses);
     $display("releases = %0d", releases);
+    $display("park_entries = %0d", park_entries);
+    $display("clock_stops = %0d", clock_stops);
+    $display("supply_parks = %0d", supply_parks + supply_dips);
+    $display("clock_low_recovery_us = %0.3f", clock_low_recovery_us);
+    $display("clock_high_recovery_us = %0.3f", clock_high_recovery_us);
+    $display("supply_recovery_us = %0.3f", supply_recovery_us);
+    $display("en_transfer_recovery_us = %0.3f", en_transfer_recovery_us);
+    $display("false_report_vpp_v = %0.3f", false_report_vpp);
+    $display("false_report_lock_decisions = %0d", false_report_decisions);
+    $display("false_report_settle_us = %0.3f", false_report_settle_us);
     $display("window_samples = %0d", window_samples);
     $display("vpp_min_v = %0.4f", vpp_min);
     $display("vpp_max_v = %0.4f", vpp_max);
