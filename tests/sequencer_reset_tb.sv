@@ -21,17 +21,17 @@ module sequencer_reset_tb;
   localparam real STOP        = 200.0;
   localparam real VDD_NOMINAL = 1.8;
 
-  logic clk     = 1'b0;
+  logic clk        = 1'b0;
   bit   clock_held = 1'b0;
   logic en;
-  logic en_cold = 1'b0;
-  logic stby    = 1'b0;
-  logic rec_en  = 1'b1;
-  logic reg_off = 1'b0;
-  real  vdd     = VDD_NOMINAL;
-  real  vref    = 1.2;
-  real  i_vpp   = 50e-6;
-  real  i_vbb   = 50e-6;
+  logic en_cold    = 1'b0;
+  logic stby       = 1'b0;
+  logic rec_en     = 1'b1;
+  logic reg_off    = 1'b0;
+  real  vdd        = VDD_NOMINAL;
+  real  vref       = 1.2;
+  real  i_vpp      = 50e-6;
+  real  i_vbb      = 50e-6;
 
   // held clock keeps its phase
   always #(HALF) if (!clock_held) clk = ~clk;

@@ -20,16 +20,16 @@ module sequencer_tb;
   localparam real LOAD_LIGHT  = 5e-6;
   localparam real VDD_NOMINAL = 1.8;
 
-  logic clk     = 1'b0;
+  logic clk        = 1'b0;
   bit   clock_held = 1'b0;
   logic en;
-  logic stby    = 1'b0;
-  logic rec_en  = 1'b1;
-  logic reg_off = 1'b0;
-  real  vdd     = VDD_NOMINAL;
-  real  vref    = 1.2;
-  real  i_vpp   = LOAD_FULL;
-  real  i_vbb   = LOAD_FULL;
+  logic stby       = 1'b0;
+  logic rec_en     = 1'b1;
+  logic reg_off    = 1'b0;
+  real  vdd        = VDD_NOMINAL;
+  real  vref       = 1.2;
+  real  i_vpp      = LOAD_FULL;
+  real  i_vbb      = LOAD_FULL;
   real  vpp, vbb;
   logic vpp_high, vbb_low, clk_ok, vdd_ok, gates_off, cmp_clk;
   logic p_up1, p_dn1, p_up2, p_dn2, p_chg1, p_chg2, p_off1, p_off2, p_rec, p_lock;
@@ -114,20 +114,21 @@ module sequencer_tb;
   localparam int RELEASE_EDGES = 4;
   localparam int LOCK_REPORTS  = 4;
 
-  int  release_count = 0;
-  int  period        = 0;
-  int  slot_periods  = 1;
-  int  slot          = 0;
-  bit  dead          = 1'b0;
-  bit  sampled       = 1'b0;
-  bit  stby_seen     = 1'b0;
-  bit  half     [2];
-  bit  run      [2];
-  bit  reached  [2];
+  int  release_count      = 0;
+  int  period             = 0;
+  int  slot_periods       = 1;
+  int  slot               = 0;
+  bit  dead               = 1'b0;
+  bit  sampled            = 1'b0;
+  bit  stby_seen          = 1'b0;
+  int  vpp_beyond_reports = 0;
+  bit  half           [2];
+  bit  run            [2];
+  bit  reached        [2];
   int  inside_reports [2];
-  bit  armed    [2];
-  bit  ran      [2];
-  int  transfer [2];
+  bit  armed          [2];
+  bit  ran            [2];
+  int  transfer       [2];
 
   // inputs as the last sample took them
   bit  sample_beyond  [2];
@@ -212,6 +213,7 @@ module sequencer_tb;
     if (run_ok && release_count == RELEASE_EDGES && dead && period == slot_periods - 1) begin
       sample_beyond[0]  = vpp_high;
       sample_beyond[1]  = vbb_low;
+      if (vpp_high) vpp_beyond_reports++;
       sample_reached[0] = reached[0];
       sample_reached[1] = reached[1];
       sample_rec_en     = rec_en;
@@ -220,7 +222,7 @@ module sequencer_tb;
         armed[pump]  = rec_en && reached[pump];
         run[pump]    = reg_off || !sample_beyond[pump];
         inside_reports[pump] = sample_beyond[pump] ? 0 : inside_reports[pump] + 1;
-        if (sample_beyond[pump])             reached[pump] = 1'b1;
+        if (sample_beyond[pump])                       reached[pump] = 1'b1;
         else if (inside_reports[pump] >= LOCK_REPORTS) reached[pump] = 1'b0;
       end
       sampled = 1'b1;
@@ -757,11 +759,11 @@ module sequencer_tb;
   // edge. VDD_OK follows VDD beyond its hysteresis. GATES_OFF rises the sense
   // delay after the park begins and falls with it.
 
-  real clk_edge_time      = 0.0;
-  real park_rise_time     = -1.0e9;
+  real clk_edge_time       = 0.0;
+  real park_rise_time      = -1.0e9;
   real gates_off_rise_time = -1.0e9;
-  int  park_entries       = 0;
-  int  lock_falls         = 0;
+  int  park_entries        = 0;
+  int  lock_falls          = 0;
 
   function automatic bit on_time(input real value, input real target);
     return value > target - 0.002 && value < target + 0.002;
@@ -853,16 +855,16 @@ module sequencer_tb;
   // After the release both rails must be back in their windows within
   // RECOVERY.
 
-  int  clock_stops     = 0;
-  int  supply_parks    = 0;
-  int  supply_dips     = 0;
-  real clock_low_recovery_us  = -1.0;
-  real clock_high_recovery_us = -1.0;
-  real supply_recovery_us     = -1.0;
+  int  clock_stops             = 0;
+  int  supply_parks            = 0;
+  int  supply_dips             = 0;
+  real clock_low_recovery_us   = -1.0;
+  real clock_high_recovery_us  = -1.0;
+  real supply_recovery_us      = -1.0;
   real en_transfer_recovery_us = -1.0;
-  real false_report_settle_us = -1.0;
-  real false_report_vpp       = -1.0;
-  int  false_report_decisions = -1;
+  real false_report_settle_us  = -1.0;
+  real false_report_vpp        = -1.0;
+  int  false_report_decisions  = -1;
 
   task automatic check_park_steps(input string cause, input real due);
     while (park !== 1'b1 && $realtime < due + PARK_MARGIN) #0.01;
@@ -1051,15 +1053,15 @@ module sequencer_tb;
   endtask
 
   task automatic hold_lock_in_reg_off;
-    int falls, overrides;
-    falls     = lock_falls;
-    overrides = reg_off_overrides;
+    int falls, reports;
+    falls   = lock_falls;
+    reports = vpp_beyond_reports;
     if (p_lock !== 1'b1) fail("LOCK low as REG_OFF rose");
     reg_off = 1'b1;
     wait_periods(80);
     if (lock_falls != falls || p_lock !== 1'b1)
       fail("LOCK fell with REG_OFF high and VPP beyond target");
-    if (reg_off_overrides - overrides < LOCK_REPORTS)
+    if (vpp_beyond_reports - reports < LOCK_REPORTS)
       fail("too few VPP reports beyond target with REG_OFF high");
     reg_off = 1'b0;
   endtask
