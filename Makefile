@@ -84,7 +84,7 @@ sim: sequencer build/gds/switch_array.gds | setup
 
 DATASHEET      := build/datasheet
 DATASHEET_RUNS := load_step.tt startup.tt startup.ss_cold startup.ff_hot regulate.tt recycle.tt \
-                  model.tt
+                  model.tt clock_stop.tt supply_ramp.tt
 DATASHEET_LOGS := $(DATASHEET_RUNS:%=$(DATASHEET)/logs/%.log)
 run_folder      = $(DATASHEET)/runs/$(1)/spec/$(basename $(1))/$(subst .,,$(suffix $(1)))
 
@@ -96,7 +96,9 @@ datasheet: datasheet-runs | setup
 	    --regulate  $(call run_folder,regulate.tt) \
 	    --recycle   $(call run_folder,recycle.tt) \
 	    --load-step $(call run_folder,load_step.tt) \
-	    --model     $(call run_folder,model.tt)
+	    --model     $(call run_folder,model.tt) \
+	    --clock-stop  $(call run_folder,clock_stop.tt) \
+	    --supply-ramp $(call run_folder,supply_ramp.tt)
 
 datasheet-runs: sequencer build/gds/switch_array.gds
 	$(MAKE) -j2 $(DATASHEET_LOGS)

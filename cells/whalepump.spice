@@ -9,10 +9,18 @@
 * ----------------------------------------------------------------------------
 * Phase sequencer, kit standard cells on VDD
 * ----------------------------------------------------------------------------
-Xseq CLK EN STBY REC_EN REG_OFF vpp_high vbb_low cmp_clk
+Xseq CLK EN clk_ok vdd_ok STBY REC_EN REG_OFF vpp_high vbb_low gates_off cmp_clk
 + p_up1 p_dn1 p_up2 p_dn2 p_chg1 p_chg2 p_off1 p_off2 p_rec p_lock
-+ n_up1 n_dn1 n_up2 n_dn2 n_gnd1 n_gnd2 n_out1 n_out2 n_rec
++ n_up1 n_dn1 n_up2 n_dn2 n_gnd1 n_gnd2 n_out1 n_out2 n_rec park
 + VDD VSS sequencer
+
+* ----------------------------------------------------------------------------
+* Park on clock loss and low supply
+* ----------------------------------------------------------------------------
+Xclock_mon  CLK clk_ok VDD VSS clock_monitor
+Xsupply_mon VREF vdd_ok VDD VSS supply_monitor
+Xsense park pog1 pog2 nog1 nog2 gates_off VDD vh VBB VSS gate_sense
+Xwells park pw1 pw2 VDD VSS well_park
 
 * ----------------------------------------------------------------------------
 * Bottom-plate drivers, on VDRV

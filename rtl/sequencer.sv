@@ -152,9 +152,9 @@ module sequencer (
   // A pump whose comparator reports its rail inside target in four decisions
   // in a row loses its lock and its recycling until the next report beyond
   // target, so that one wrong early report cannot hold VH at VDD and stall
-  // the start-up. In regulation every transfer lifts the rail past target,
-  // so two such reports never follow each other. Only the comparator counts,
-  // never REG_OFF.
+  // the start-up. In regulation a transfer lifts the rail past target within
+  // one or two decisions, so four in a row mean that the rail is not held.
+  // Only the comparator counts, never REG_OFF.
   always_ff @(negedge sample_clk or negedge reset_n)
     if (!reset_n) begin
       run_p     <= 1'b1;

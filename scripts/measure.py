@@ -539,11 +539,13 @@ def clock_stop(folder, enable, stop_low, run_low, stop_high, run_high, en_fall,
         raise MeasureError("EN must fall after the second restart and inside the run")
 
     # the case that each stop and the EN fall set up
-    _print("vpp_recycling_at_stop", float(level_at(time, data["p_rec"], stop_low + 1e-9)
-                                          > level_at(time, half, stop_low)))
-    for label, at in (("stop", stop_high), ("en_fall", en_fall)):
-        transfer = max(level_at(time, data["n_out1"], at + 1e-9),
-                       level_at(time, data["n_out2"], at + 1e-9))
+    # Each is read where the sequencer's output has settled: 3 ns after a
+    # clock edge, and just before the EN fall, which clears it at once.
+    for name, at in (("p_rec", stop_low + 3e-9), ("n_rec", stop_low + 3e-9)):
+        closed = level_at(time, data[name], at) > level_at(time, half, at)
+        _print(f"{'vpp' if name == 'p_rec' else 'vbb'}_recycling_at_stop", float(closed))
+    for label, at in (("stop", stop_high + 3e-9), ("en_fall", en_fall - 0.5e-9)):
+        transfer = max(level_at(time, data["n_out1"], at), level_at(time, data["n_out2"], at))
         _print(f"vbb_transfer_at_{label}", float(transfer > level_at(time, half, at)))
 
     # park delay, and the release after the clock returns
@@ -595,7 +597,9 @@ def supply_ramp(folder, ramp_end, low_vpp, high_vpp, low_vbb, high_vbb):
            1e6 * settle_time(time, data["vbb"], low_vbb, high_vbb, ramp_end))
 
     # supply at which the park releases
-    rises = crossings(time, data["vdd_ok"] - 0.5 * data["vdd"], 0.0, True)
+    # searched from VDD = 0.5 V, since both start at zero
+    powered = time[np.argmax(data["vdd"] >= 0.5)]
+    rises = crossings(time, data["vdd_ok"] - 0.5 * data["vdd"], 0.0, True, powered)
     if len(rises) != 1:
         raise MeasureError(f"vdd_ok rises {len(rises)} times, not once")
     _print("vdd_release_v", level_at(time, data["vdd"], rises[0]))

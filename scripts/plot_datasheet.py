@@ -334,6 +334,54 @@ def plot_recycle(folder, path):
 # Command line
 # -----------------------------------------------------------------------------
 
+def shade_low(axes, time_us, signal, level):
+    """Shade the spans in which a logic signal is low."""
+    low = signal < level
+    edges = np.flatnonzero(np.diff(low.astype(int))) + 1
+    bounds = np.concatenate(([0], edges, [len(low)]))
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        if low[begin]:
+            axes.axvspan(time_us[begin], time_us[end - 1], color="0.85", linewidth=0)
+
+
+def plot_clock_stop(folder, path):
+    corner = run_corner(folder, "clock_stop")
+    data = read_run(folder, "clock_stop.dat", ["vpp", "vbb", "clk_ok", "vdd"])
+    time_us = 1e6 * data["time"]
+    figure, upper, lower = rail_axes(
+        f"Clock stopped low, restarted, stopped high, restarted, then EN low; 50 uA loads\n"
+        f"transistors, {core_source(folder)}; clock_stop bench at {corner}, "
+        f"shaded while CLK_OK is low")
+    for axes, name, window in ((upper, "vpp", VPP_WINDOW), (lower, "vbb", VBB_WINDOW)):
+        shade_low(axes, time_us, data["clk_ok"], 0.5 * data["vdd"])
+        for edge in window:
+            axes.axhline(edge, color="0.5", linewidth=0.5, linestyle="--")
+        axes.plot(time_us, data[name], linewidth=0.8, color="C0" if name == "vpp" else "C1")
+    upper.set_xlim(time_us[0], time_us[-1])
+    save(figure, path)
+
+
+def plot_supply_ramp(folder, path):
+    corner = run_corner(folder, "supply_ramp")
+    data = read_run(folder, "supply_ramp.dat", ["vpp", "vbb", "vdd", "vdd_ok"])
+    time_us = 1e6 * data["time"]
+    figure, upper, lower = rail_axes(
+        f"VDD and VDRV ramped from zero in 1 us, EN tied to VDD, loads ramping with them\n"
+        f"transistors, {core_source(folder)}; supply_ramp bench at {corner}, "
+        f"shaded while VDD_OK is low")
+    for axes, name, window in ((upper, "vpp", VPP_WINDOW), (lower, "vbb", VBB_WINDOW)):
+        shade_low(axes, time_us, data["vdd_ok"], 0.5 * np.maximum(data["vdd"], 0.2))
+        for edge in window:
+            axes.axhline(edge, color="0.5", linewidth=0.5, linestyle="--")
+    upper.plot(time_us, data["vdd"], linewidth=0.8, color="0.4", label="VDD")
+    upper.plot(time_us, data["vpp"], linewidth=0.8, color="C0", label="VPP")
+    lower.plot(time_us, data["vbb"], linewidth=0.8, color="C1")
+    upper.set_ylabel("VDD, VPP (V)", fontsize=8)
+    upper.legend(fontsize=7, loc="lower right")
+    upper.set_xlim(time_us[0], time_us[-1])
+    save(figure, path)
+
+
 def corner_folders(pairs):
     folders = {}
     for pair in pairs:
@@ -352,6 +400,8 @@ def main(argv=None):
     parser.add_argument("--recycle", required=True, metavar="FOLDER")
     parser.add_argument("--load-step", required=True, metavar="FOLDER")
     parser.add_argument("--model", required=True, metavar="FOLDER")
+    parser.add_argument("--clock-stop", required=True, metavar="FOLDER")
+    parser.add_argument("--supply-ramp", required=True, metavar="FOLDER")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
 
@@ -363,6 +413,8 @@ def main(argv=None):
         plot_load_step(args.load_step, args.model, os.path.join(args.out, "load_step.png"))
         plot_model_modes(args.model, os.path.join(args.out, "model_modes.png"))
         plot_recycle(args.recycle, os.path.join(args.out, "recycle_charge.png"))
+        plot_clock_stop(args.clock_stop, os.path.join(args.out, "clock_stop_tt.png"))
+        plot_supply_ramp(args.supply_ramp, os.path.join(args.out, "supply_ramp_tt.png"))
     except (PlotError, MeasureError) as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1

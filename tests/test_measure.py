@@ -544,6 +544,7 @@ def test_clock_stop_prints_figures(tmp_path, capsys):
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["vpp_recycling_at_stop"]) == 1
     assert float(figures["vbb_transfer_at_stop"]) == 1
+    assert float(figures["vbb_recycling_at_stop"]) == 0
     assert float(figures["vbb_transfer_at_en_fall"]) == 0
     assert float(figures["park_delay_low_ns"]) == pytest.approx(70, abs=1.5)
     assert float(figures["park_delay_high_ns"]) == pytest.approx(60, abs=1.5)

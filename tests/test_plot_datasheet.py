@@ -204,7 +204,8 @@ def test_command_with_a_missing_run_folder_fails(tmp_path, capsys):
     missing = str(tmp_path / "none")
     arguments = ["--startup", f"tt={missing}", f"ss_cold={missing}", f"ff_hot={missing}",
                  "--regulate", missing, "--recycle", missing, "--load-step", missing,
-                 "--model", missing, "--out", str(tmp_path / "doc")]
+                 "--model", missing, "--clock-stop", missing, "--supply-ramp", missing,
+                 "--out", str(tmp_path / "doc")]
     assert sheet.main(arguments) == 1
     assert "plot_datasheet.py:" in capsys.readouterr().err
 
@@ -229,3 +230,34 @@ def test_garbled_model_trace_fails(tmp_path):
         "2.60e-08 0 0 5e-05 5e-05 0 0\n")
     with pytest.raises(measure.MeasureError):
         sheet.plot_model_modes(str(folder), str(tmp_path / "modes.png"))
+
+
+def test_shaded_spans_follow_the_low_signal():
+    figure, axes = sheet.plt.subplots()
+    time = np.arange(10.0)
+    signal = np.array([1, 1, 0, 0, 1, 1, 0, 0, 0, 1.0])
+    sheet.shade_low(axes, time, signal, 0.5)
+    spans = [patch.get_xy() for patch in axes.patches]
+    sheet.plt.close(figure)
+    assert len(spans) == 2
+
+
+def test_clock_stop_plot_of_a_known_run(tmp_path):
+    folder = run_folder(tmp_path, "clock_stop", "* switch_array, extracted by Magic")
+    time = np.linspace(0, 2.6e-6, 2601)
+    clk_ok = np.where((time > 0.5e-6) & (time < 1.6e-6), 0.0, 1.8)
+    write(folder / "clock_stop.dat", ["time", "vpp", "vbb", "clk_ok", "vdd"],
+          [time, 3.0 - 0.1 * (clk_ok == 0), np.full_like(time, -1.0), clk_ok,
+           np.full_like(time, 1.8)])
+    png = tmp_path / "clock_stop.png"
+    sheet.plot_clock_stop(str(folder), str(png))
+    assert 0 < png.stat().st_size < 100_000
+
+
+def test_supply_ramp_plot_without_vdd_ok_fails(tmp_path):
+    folder = run_folder(tmp_path, "supply_ramp", "* switch_array, extracted by Magic")
+    time = np.linspace(0, 2e-6, 201)
+    write(folder / "supply_ramp.dat", ["time", "vpp", "vbb", "vdd"],
+          [time, time, -time, time])
+    with pytest.raises(measure.MeasureError, match="vdd_ok"):
+        sheet.plot_supply_ramp(str(folder), str(tmp_path / "ramp.png"))

@@ -30,6 +30,12 @@ Rrec_en  rec_en_source  rec_en 100
 Vreg_off reg_off_source 0  0
 Rreg_off reg_off_source reg_off 100
 
+* monitors and gate sense report a running clock, a valid supply and the
+* output gates off
+Rclk_ok    vdd clk_ok    100
+Rvdd_ok    vdd vdd_ok    100
+Rgates_off vdd gates_off 100
+
 Vvpp_high vpp_high_source 0 PULSE(0 {vdd} 215n 0.3n 0.3n 150n 350n)
 Rvpp_high vpp_high_source vpp_high 100
 Vvbb_low  vbb_low_source  0 PULSE(0 {vdd} 340n 0.3n 0.3n 100n 450n)
@@ -39,9 +45,9 @@ Rvbb_low  vbb_low_source  vbb_low 100
 * Sequencer and loads
 * ----------------------------------------------------------------------------
 
-Xseq clk en stby rec_en reg_off vpp_high vbb_low
+Xseq clk en clk_ok vdd_ok stby rec_en reg_off vpp_high vbb_low gates_off
 +    cmp_clk p_up1 p_dn1 p_up2 p_dn2 p_chg1 p_chg2 p_off1 p_off2 p_rec p_lock
-+    n_up1 n_dn1 n_up2 n_dn2 n_gnd1 n_gnd2 n_out1 n_out2 n_rec
++    n_up1 n_dn1 n_up2 n_dn2 n_gnd1 n_gnd2 n_out1 n_out2 n_rec park
 +    vdd vss sequencer
 
 Ccmp_clk cmp_clk 0 10f
@@ -64,6 +70,7 @@ Cn_gnd2  n_gnd2  0 10f
 Cn_out1  n_out1  0 10f
 Cn_out2  n_out2  0 10f
 Cn_rec   n_rec   0 10f
+Cpark    park    0 10f
 
 .tran 1n 2850n
 
@@ -71,9 +78,11 @@ Cn_rec   n_rec   0 10f
 * Measurements
 * ----------------------------------------------------------------------------
 * Edges are counted on the raw time points at half the supply, since a meas
-* that finds no edge stops the run. With this stimulus the RTL gives 14
-* p_up1, 8 n_out1, 12 p_rec and 14 n_rec edges and 20 dead slots in the fast
-* window, and 5 dead slots in the standby window.
+* that finds no edge stops the run. With this stimulus the kit-cell netlist
+* gave 6 p_up1, 8 n_out1, 12 p_rec and 8 n_rec edges and 20 dead slots in the
+* fast window, and 5 dead slots in the standby window, at tt. VBB_LOW stays
+* low for seven decisions at a time, so the VBB pump loses its lock and its
+* recycling for part of each period.
 
 .control
 set num_threads=1

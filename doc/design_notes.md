@@ -49,6 +49,34 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | model bench at ss_cold | after the rows above the model still reached VPP 2.5 V 9.9% early and VBB -0.5 V 7.2% late, while tt and ff_hot agreed within 3.2% | not found: a pump deck held at VPP 1.93 V and VBB -0.4 V at ss_cold delivers 35.3 pC a transfer, while the start-up rises as if it delivered about 30 pC; VH stays within 25 mV of VPP there, and the first two VBB transfers from the parked state deliver about 14% more than the held deck at 0 V | open; both rows stand in the pending list |
 | startup at ss_cold | the VBB top plate went 0.299 V below VBB at the first VBB transfer | with VBB near ground the output switch has only VDD of gate drive and its shifter is at its slowest; its gate had reached 1.13 V when the bottom plate had already fallen 0.28 V | the VBB drivers' pull-down turns on later (starved length 2.5 um against 2 um); -0.182 V at ss_cold, -0.221 V at tt and -0.255 V at ff_hot in startup with the followers of the next row |
 | startup at ff_hot | the VPP top plate stood 0.278 V above its n-well at the first transfer | the first transfer dumps a top plate at about 2 VDD into VPP at 1.87 V, and the 8 um well follower let the well lag the plate | followers of 12 um, drawn as two 6 um fingers; 0.212, 0.208 and 0.238 V at tt, ss_cold and ff_hot in startup; a single 12 um finger shorted the well strap to the output switch's VPP strap in LVS |
+| clock_monitor | a 40 um PMOS was refused with "could not find a valid modelname" | the continuous pfet models stop at L = 20.2 um | four 20 um devices in series |
+| clock_monitor | a poly-resistor timer was rejected before simulation | a few-Mohm res_xhigh_po carries about 40 fF at each end, and charging it every cycle costs microamps | MOS current source |
+| clock_monitor | park delay spread 52 to 115 ns over the corners | the detector tripped near 1.25 V at every corner while the current moved 1.6 times, and the MIM moved 11% with its corner | detector skewed to trip just above the NMOS threshold, so the timer swing tracks VDD - Vt as the current does; MOS capacitor; 50.6 to 80.2 ns |
+| clock_monitor | 52 uA with CLK held high | a PMOS feedback on the middle node of the first NOR detector shorted VDD through the PMOS that was on | feedback removed, detector later a NAND |
+| clock_monitor | release stuck at ss_cold, 46 uA, CLK_OK low | the NMOS hysteresis device overpowered the PMOS pull-up stack at ss_cold | weakened, then the topology changed |
+| clock_monitor | CLK_OK up to 1.9 V during a power-up at ff_hot | the charging timers started at 0 V, which read as running, and the long PMOS channels dragged them below the trip | timers precharged and drained, with 0 V as expired, so a timer that powers up low reads as a lost clock |
+| clock_monitor | release 10.7 ns late, on the second edge | a shared pull-up gated by the detector output also charged the other timer | pull-up removed |
+| clock_monitor | 0.36 V runt on CLK_OK during power-up at ff_hot | the weak NAND pull-up lagged the supply ramp | strong feedback PMOS, smaller output PMOS; 0.037 V |
+| clock_monitor | park delay mismatch about 10% | mirror devices of 0.42/2 um | 0.84/8 um, about 3% |
+| clock_monitor | 1.4 uA with the clock running at ff_hot | current sources always on, twice the timer current | switched timers, one drawing at a time and none once held; 1.15 uA |
+| supply_monitor | reference-free trip at 1.78 V at tt | the pfet_01v8 threshold is about 1.0 V at this current; a first device check had the PMOS bulk on VSS and read 0.64 V | two NMOS diodes fed by a low-threshold PMOS source |
+| supply_monitor | comparator reported a valid supply from 1.0 to 1.5 V | regular-threshold PMOS diode load and bias left no headroom | low-threshold mirror loads, bias from an NMOS diode and a resistor |
+| supply_monitor | reference-free detector never tripped below 1.9 V | its pull-up equalled the stack's source current | pull-up a fraction of the source |
+| supply_monitor | VDD_OK at 0.13 V with VDD at 0.7 V and VREF at 0 | PMOS gate capacitance lifted the PMOS bias node with VDD and turned the pull-ups off | 290 fF MIM from that node to VSS |
+| supply_monitor | rising threshold 1.71 V against 1.65 V from the divider | the first stage recovered slowly from its collapsed output and the tap lagged 10 mV | speed-up MIM on the tap, a smaller second-stage gate, a larger tail while below the trip |
+| supply_monitor | VDD_OK rose and fell again 3 ns later at 1.708 V at ff_hot | a short low-threshold second-stage PMOS turned off only near VDD, so the stage was slow when the tail dropped back | second stage matched in current density to the mirror (L = 2 um) |
+| supply_monitor | falling-threshold sigma 8 to 11 mV | low-threshold PMOS load mismatch at W = 1, L = 8 um | loads W = 2, L = 16 um, sigma 1.4 to 2.5 mV |
+| supply_monitor | reference-free trip sigma 30 mV | NMOS stack of W = 0.42, L = 4 um | W = 0.84, L = 6 to 8 um, sigma 4 to 19 mV |
+| supply_monitor | VDD_OK 0.09 to 0.13 V with VDD at 0.3 to 0.45 V on a 1 us ramp at ff_hot | detector output capacitance mostly to VSS, weak pull-ups, and the hysteresis loop halved the pull-up at low VDD | hysteresis switch gated by VDD_OK, 10 fF to VDD on the detector output, 20 fF on VDD_OK, a stronger NOR pull-down; 0.018 to 0.040 V |
+| supply_monitor | a 20 fF output capacitor moved the reference-free trip up by 60 to 80 mV | the trip lay at half the source current, where the stack flattens | pull-up a quarter of the source, 10 fF, bias mirror doubled |
+| supply_monitor_block | the first falling-threshold search found a crossing at 0 s | VDD_OK - VDD/2 is zero at the start | rising edge searched from VDD = 0.5 V, falling from the rise |
+| gate_sense | reported a VPP output gate off while it was still 1.54 V below VH at ss_cold | pull-up and pull-down of the sense near balance, so it tripped midway | pull-up 2 um, series pull-down 0.42/8 um; 1.01 V at ss_cold, within one threshold |
+| clock_stop bench | the first run showed no stop at all | the deck included the common bench file, whose own CLK source drove the pin beside the gated one | the deck carries its own supplies and clock |
+| clock_stop bench | the clock stop in a dead slot found recycling closed at tt but not at ss_cold or ff_hot | which dead slot precedes a transfer depends on each corner's decisions | REG_OFF raised for the decision before each stop, so both pumps run next at every corner |
+| clock_stop bench | EN fell 2 ns after a phase edge with no VBB transfer at any corner | the first phase slot after the restart came one clock later than assumed | EN falls 2 ns into that first phase slot, which always runs |
+| supply_ramp at tt | a VPP top plate 0.507 V above its well at the first transfer after a 1 us ramp | parked, each top plate sits near VDD and VPP follows VDD through the precharge, so neither well follower conducts, and the ramp left the well 0.6 V low | well_park ties each well up while parked; first from VH through a PMOS, which left 0.304 V at ff_hot because VH lags VDD by a threshold early in the ramp, then from VDD through a native device gated by PARK: 0.235 V at tt and 0.289 V at ff_hot |
+| model, sequencer bench | a 1 us clock stop reported no release | the bench waited from the previous release, before run_ok rose | the wait counts from the end of the park |
+| model, sequencer bench | with the skipped-dead-slot fault the simulation never ended | an unbounded wait for cmp_clk in the false-report case | waits bounded to 40 periods, with a failure reported |
 
 ## 2 Top-level benches
 
