@@ -10,7 +10,7 @@ CONFIG   := signoff/whalepump.toml
 SIMDIR   := build/signoff/whalepump.sim.regulate/spec/regulate/tt
 
 .PHONY: all setup sequencer flow test test-python test-rtl sim datasheet datasheet-runs \
-        layout crossings mim-check signoff tables check clean
+        layout crossings ramps mim-check signoff tables check clean
 
 all: sequencer build/gds/switch_array.gds
 
@@ -118,6 +118,18 @@ $(DATASHEET)/logs/%.log: build/sequencer.spice build/gds/switch_array.gds $(CONF
 
 crossings: sequencer build/gds/switch_array.gds | setup
 	$(PYTHON) scripts/crossings.py --jobs 2 | tee build/crossings.log
+
+# ----------------------------------------------------------------------------
+# Slow supply ramps, outside CI
+# ----------------------------------------------------------------------------
+# CI ramps VDD and VDRV in 1 us. This target ramps them in 10 us at each
+# corner, about 11 us of simulated time a run.
+
+ramps: sequencer build/gds/switch_array.gds | setup
+	for corner in tt ss_cold ff_hot; do \
+	    signoff sim $(CONFIG) supply_ramp --corner $$corner --samples 0 --at tramp=10e-6 \
+	        --out build/ramps/$$corner || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # MIM check: the switch array with its MIM units shielded, outside CI

@@ -25,3 +25,4 @@ Ivbb   0  vbb  {iload}
 
 Xdut vdd vdrv 0 vpp vbb vref clk en stby rec_en reg_off whalepump
 .include cells/whalepump.spice
+.include benches/supply_monitor_nodeset.inc

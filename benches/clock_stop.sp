@@ -51,6 +51,7 @@ Rregoff regoff_src reg_off  100
 
 Xdut vdd vdrv 0 vpp vbb vref clk en stby rec_en reg_off whalepump
 .include cells/whalepump.spice
+.include benches/supply_monitor_nodeset.inc
 
 .ic v(vpp)=3.02 v(vbb)=-1.02 v(xdut.vh)=3.02
 

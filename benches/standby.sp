@@ -42,7 +42,7 @@ save vpp vbb vdd i(vvdd) i(vvdrv) xdut.p_off1 xdut.p_off2 xdut.n_out1 xdut.n_out
 * At the default reltol of 1e-3 the comparator latches resolved the wrong
 * way in 3 of 26 decisions of regulate at tt, with up to 40 mV of overdrive.
 option klu bypass=1 reltol=3e-4
-tran 2n 2.2u
+tran 2n 2.4u
 
 let idd = -(i(vvdd) + i(vvdrv))
 let p_off1 = v(xdut.p_off1)

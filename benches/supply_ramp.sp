@@ -4,7 +4,7 @@ whalepump supply_ramp: VDD and VDRV ramp from zero with EN tied to VDD
 * ============================================================================
 
 .param iload=50u tramp=1u
-.param tstart=20n tend={tstart+tramp}
+.param tstart=20n tend={tstart+tramp} tstop={tend+1.28u}
 
 * supplies ramp together from zero, through 1 ohm
 Vvdd   vdd_src   0  pwl(0 0 {tstart} 0 {tend} {vdd})
@@ -50,13 +50,17 @@ Xdut vdd vdrv 0 vpp vbb vref clk en stby rec_en reg_off whalepump
 + v(xdut.xdiv_n.nl2)=0.3273 v(xdut.xdiv_n.nl3)=0.2182
 + v(xdut.xdiv_n.nl4)=0.1091
 
+* the run lasts the ramp and 1.28 us of start-up, so a longer ramp can be
+* given with tramp alone
+.tran 3n {tstop}
+
 .control
 set num_threads=1
 save vpp vbb vdd vdrv xdut.vh i(vvdd) i(vvdrv)
 save xdut.pt1 xdut.pt2 xdut.pw1 xdut.pw2 xdut.nt1 xdut.nt2 xdut.pb1 xdut.pb2 xdut.nb1 xdut.nb2
 save xdut.p_lock xdut.vdd_ok
 option klu bypass=1 reltol=3e-4
-tran 3n 2.3u
+run
 
 let idd = -(i(vvdd) + i(vvdrv))
 let vh = v(xdut.vh)

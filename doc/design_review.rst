@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23 (exit 0, SIGNOFF PASS for the switch array, SIGNOFF OPEN for the generator), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, CL rows from the review of the plan change for clock loss and low supply (doc/power_up_and_clock_loss.md), and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23 (exit 0, SIGNOFF PASS for the switch array, SIGNOFF OPEN for the generator), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -181,11 +181,81 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - low
      - every instance updated, the share cells added to the companion, the fault patch rebased
      - ``git apply --check`` of the rebased patch; the patched fault was not run (not kept)
+   * - CL-1
+     - with VREF missing, late or following VDD, a divider-against-VREF supply detector reports a valid supply at about 1.0 to 1.3 V, and the pumps would run at a supply too low to switch them cleanly
+     - high
+     - supply_monitor ANDs the VREF comparator with a detector built on transistor thresholds alone; the datasheet asks for VREF before VDD reaches 1.55 V
+     - supply_monitor_block, rows trip_novref and trip_tracking: VDD_OK rises at 1.25 to 1.52 V with VREF at 0 and with VREF at two thirds of VDD; rising threshold 1.635 to 1.656 V with VREF present (row vdd_rise, six mismatch samples)
+   * - CL-2
+     - a park decided 2 to 4 ns after a VBB phase edge sees GATES_OFF still high from the dead slot and closes the ground switch while the output gate is swinging on
+     - medium
+     - gate_sense reports only in park, after its own enable delay, and only with all four output gates within one thick-oxide threshold of their off levels
+     - gate_sense_block, rows gate_sense_delay, gate_sense_vpp_level and gate_sense_vbb_level: 15.96 ns, 1.014 V and 0.695 V at worst; clock_stop, row vbb_switch_overlap: 0 ns with EN falling 2 ns into a VBB transfer
+   * - CL-3
+     - no bench parked asynchronously during a transfer, and the order of driver stop and switch opening was unstated
+     - medium
+     - clock_stop drops EN 2 ns into the first phase slot after a restart, which always runs a VBB transfer; the plan change states the order
+     - clock_stop, row en_fall_transfer 1 at every corner, row vbb_switch_overlap 0 ns, excursion rows below
+   * - CL-4
+     - with a falling threshold down to 1.45 V the pumps would run in a band that no bench covers
+     - medium
+     - falling threshold held at 1.55 V or above (hysteresis 30 mV or more); the band from 1.55 to 1.7 V is outside the specification and not simulated
+     - supply_monitor_block, row vdd_fall: 1.574 V at worst with mismatch
+   * - CL-5
+     - VDD ripple above the hysteresis, or a runt on CLK_OK or VDD_OK, could chatter the park or clear the synchroniser only in part
+     - medium
+     - three-stage synchroniser, so any release waits three slot clocks; both monitors end in hysteresis; the supply monitor rejects 20 mV of ripple on a 10 us ramp
+     - supply_monitor_block, row monitor_chatter 0; clock_monitor_block, row clk_false_trips 0; sequencer_sim (row logic_reset): parks and releases at 8 offsets in every slot, no unknown output
+   * - CL-6
+     - a long park followed by a power-down leaves the VBB capacitors charged, so a collapsing VDRV pulls their top plates below VBB
+     - medium
+     - not fixed: the park keeps the VBB bottom plates high, as the plan's Disable section asks; a power-down is outside the ramps of the specification
+     - not simulated; open as a finding
+   * - CL-7
+     - the new benches add about 30 CPU-minutes to CI
+     - medium
+     - the stops last only what each case needs, one 2.5 us clock_stop run holds both stops and the EN fall, and the supply ramp is 1 us in CI (10 us in make ramps)
+     - whole .ci/run: (see section 6) CPU-minutes (design notes, section 6)
+   * - CL-8
+     - a pull-down that is on at any VDD is not on below its threshold, fights the pull-up when VDD_OK is high, and a hysteresis switch near the tap lacks gate drive
+     - low
+     - VDD_OK is a static CMOS NOR with no ratioed pull-down; small capacitors hold the detector low from zero supply; the hysteresis switch sits at the bottom of the divider with all of VDD on its gate
+     - supply_monitor_block, rows vdd_ok_low and monitor_idd: VDD_OK at most 0.040 V below the trip, 1.88 uA at worst
+   * - CL-9
+     - a CLK stuck at mid-rail holds both timer resets partly on, so the clock monitor never parks while the sequencer sees no edge
+     - low
+     - a Schmitt trigger buffers CLK before the timers
+     - clock_monitor_block, row clk_midrail: 1 at every corner
+   * - CL-10
+     - an extra CLK edge a few nanoseconds into a VBB phase slot makes a dead slot while the driver still moves its plate
+     - low
+     - not detected by the monitor; the datasheet requires a clock free of runt pulses and extra edges
+     - none; stated as a condition of use
+   * - CL-11
+     - step 2 can fail (VH or VDD - VBB too low for the sense early in a ramp) and then top plates float
+     - low
+     - bounded and stated: VPP stays at or above VDD through the precharge, a VPP top plate falls no lower than VPP - VDRV, and VBB top plates only rise; well_park ties the VPP switch wells up from VDD through a native device while parked
+     - supply_ramp, excursion rows below from zero supply
+   * - CL-12
+     - a clock returning low releases CLK_OK about 1 ns after the rising edge that clocks the synchroniser, a correlated race
+     - low
+     - the synchroniser's first stage only takes the release, and the switch registers leave reset on the second
+     - clock_stop: release delays 0.34 to 0.84 ns and recovery rows below; sequencer_sim row logic_reset
+   * - CL-13
+     - the lock counter must count comparator reports, not runs, or REG_OFF would clear LOCK; its standby time and its behaviour in regulation were unstated
+     - low
+     - the counter counts vpp_high and vbb_low low; four decisions are 0.2 us in fast mode and 0.8 us in standby; the sequencer bench saw at most two in a row in regulation
+     - sequencer_sim: a forced false report at start-up clears LOCK after 4 decisions and the rails settle 0.508 us after EN; REG_OFF with the rail beyond target keeps LOCK high
+   * - CL-14
+     - 40 ns is 2.7 times the longest clock level, not three; the timeout at lower supply and the monitors' current were unstated
+     - low
+     - ratio corrected in the plan change; the park delay is given at 1.55 V too; the monitors' current is counted in idd_fast and idd_standby
+     - clock_monitor_block: park delay 50.6 to 80.2 ns (rows park_delay_low and park_delay_high); 93.4 and 95.9 ns at tt and 1.55 V (run outside CI); standby at tt (section 4 of the datasheet) uA
    * - L-1
      - the first synchroniser stage of EN drives the asynchronous resets of the eight top-plate switch registers, so an EN edge close to the slot clock can release them from a metastable node
      - low
-     - none; in reset and in the first clock after it the same registers hold every output switch open, and only the charge and ground switches differ between the two, so either resolution is a safe state
-     - no run can show metastability, so the finding rests on the reset and first-clock states read from the RTL; ``sequencer_sim`` checks both states after every EN pulse (row logic_bench)
+     - the synchroniser has three stages since the park on clock loss and low supply, and the switch registers leave reset on the second, so the first stage alone takes a release close to an edge (CL-12)
+     - no run can show metastability; ``sequencer_sim`` checks the reset and first-clock states after every park and release (row logic_reset)
    * - L-2
      - STBY is sampled by a single register that feeds both clock-gate enables, so an STBY edge close to the rising CLK edge can reach a gate enable unresolved
      - low
@@ -194,8 +264,8 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
    * - L-3
      - EN falling in a phase slot resets the switch registers at once, so the charge or ground switch of the transferring capacitor closes at the instant its output switch opens
      - low
-     - none; the overlap lasts the difference of two shifter delays, about 1 ns, and an estimate of the current through both switches over that time puts the loss at tens of mV on VPP once for each EN fall, which the precharge and the next start-up restore
-     - ``sequencer_sim`` exempts this edge and counts every other overlap as a failure (row logic_bench); EN falling in a phase is not simulated on transistors, because the startup bench drops EN on a phase-to-dead edge
+     - the park is entered in two steps: every switch opens at once, and the charge and ground switches close only when gate_sense reports the output gates off, after its own enable delay (CL-2, CL-3)
+     - clock_stop drops EN 2 ns into a VBB transfer at every corner: row vbb_switch_overlap 0 ns; ``sequencer_sim`` checks the two steps after every park (row logic_bench)
    * - M-1
      - the model's pump deck, driven by sources with 13 ns plate edges, gave about 15% less charge a transfer near 3.0 V than the generator
      - medium

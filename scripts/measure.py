@@ -586,11 +586,15 @@ def clock_stop(folder, enable, stop_low, run_low, stop_high, run_high, en_fall,
         _print(name, value)
 
 
-def supply_ramp(folder, ramp_end, low_vpp, high_vpp, low_vbb, high_vbb):
+def supply_ramp(folder, low_vpp, high_vpp, low_vbb, high_vbb):
     data = read_wrdata(os.path.join(folder, "supply_ramp.dat"),
                        ["vpp", "vbb", "idd", "vdd", "vh", "vdd_ok", "p_lock"])
     time = data["time"]
     end = float(time[-1])
+
+    # the ramp ends where VDD first comes within 0.5% of its final level
+    ramp_end = float(time[np.argmax(data["vdd"] >= 0.995 * data["vdd"][-1])])
+    _print("ramp_end_us", 1e6 * ramp_end)
     _print("vpp_recovery_us",
            1e6 * settle_time(time, data["vpp"], low_vpp, high_vpp, ramp_end))
     _print("vbb_recovery_us",
@@ -660,7 +664,6 @@ def main(argv=None):
     bench.add_argument("--vbb", type=float, nargs=2, default=[-1.15, -0.85])
 
     bench = benches.add_parser("supply_ramp")
-    bench.add_argument("--ramp-end", type=float, required=True)
     bench.add_argument("--vpp", type=float, nargs=2, default=[2.85, 3.20])
     bench.add_argument("--vbb", type=float, nargs=2, default=[-1.15, -0.85])
 
@@ -679,7 +682,7 @@ def main(argv=None):
                        args.stop_high, args.run_high, args.en_fall, *args.vpp,
                        *args.vbb, args.settle, args.gate_on)
         elif args.bench == "supply_ramp":
-            supply_ramp(args.folder, args.ramp_end, *args.vpp, *args.vbb)
+            supply_ramp(args.folder, *args.vpp, *args.vbb)
         else:
             recycle(args.folder, args.on_start, args.off_start, args.cycles,
                     args.period, args.cvpp, args.cvbb, args.limit)

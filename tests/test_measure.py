@@ -580,10 +580,11 @@ def supply_ramp_run(folder, vdd_ok):
 
 def test_supply_ramp_prints_figures(tmp_path, capsys):
     supply_ramp_run(tmp_path, lambda time, vdd: np.where(vdd > 1.62, vdd, 0.0))
-    measure.main(["--folder", str(tmp_path), "supply_ramp", "--ramp-end", "1.02e-6"])
+    measure.main(["--folder", str(tmp_path), "supply_ramp"])
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(figures["vpp_recovery_us"]) == pytest.approx(0.38, abs=0.002)
-    assert float(figures["vbb_recovery_us"]) == pytest.approx(0.28, abs=0.002)
+    assert float(figures["ramp_end_us"]) == pytest.approx(1.015, abs=0.002)
+    assert float(figures["vpp_recovery_us"]) == pytest.approx(0.385, abs=0.002)
+    assert float(figures["vbb_recovery_us"]) == pytest.approx(0.285, abs=0.002)
     assert float(figures["vdd_release_v"]) == pytest.approx(1.62, abs=0.01)
 
 
@@ -592,5 +593,5 @@ def test_supply_ramp_chatter_fails(tmp_path):
         return np.where((vdd > 1.62) | ((time > 0.3e-6) & (time < 0.31e-6)), vdd, 0.0)
 
     supply_ramp_run(tmp_path, chatter)
-    code = measure.main(["--folder", str(tmp_path), "supply_ramp", "--ramp-end", "1.02e-6"])
+    code = measure.main(["--folder", str(tmp_path), "supply_ramp"])
     assert code == 1

@@ -6,7 +6,7 @@ whalepump makes both transfer-gate rails of a CMOS image sensor in SKY130 from o
 
 A 40 MHz clock steps four 25 ns slots (phase A, dead, phase B, dead), so each pump cycles at 10 MHz. In a dead slot every top-plate switch is open and the top plates float. The recycling switch of each pump then shorts its two antiphase bottom plates, which meet near mid-rail, so the plate drivers supply only the remaining half swing. A clocked StrongARM comparator on each rail decides in every dead slot, and the sequencer skips the next phase of a pump whose rail is beyond target. In regulation nothing draws static bias current apart from the two sense dividers.
 
-The generator contains the phase sequencer (SystemVerilog on sky130_fd_sc_hd), four tapered plate drivers, two recycling gate drivers, eight level shifters, the boosted drive supply, the drawn switch array with its four cap_mim_m3_1 capacitors, and the two comparators with their res_xhigh_po dividers.
+The generator contains the phase sequencer (SystemVerilog on sky130_fd_sc_hd), four tapered plate drivers, two recycling gate drivers, eight level shifters, the boosted drive supply, the drawn switch array with its four cap_mim_m3_1 capacitors, the two comparators with their res_xhigh_po dividers, a clock monitor, a supply monitor, the gate sense of the park, and the well ties of the park.
 
 ## 2 Pins
 
@@ -20,7 +20,7 @@ The pins of the top cell `whalepump` are listed below.
 | VPP | output | 3.0 V | transfer-gate high rail |
 | VBB | output | -1.0 V | transfer-gate low rail |
 | VREF | input | 1.2 V | reference of both comparators |
-| CLK | input | 40 MHz | slot clock |
+| CLK | input | 40 MHz | slot clock; no edge for the park delay parks the pumps |
 | EN | input | VDD logic | enable, low resets the sequencer and parks the pumps |
 | STBY | input | VDD logic | standby, each slot lasts four clock periods |
 | REC_EN | input | VDD logic | high enables charge recycling |
@@ -46,7 +46,7 @@ The three sign-off corners are tt (1.8 V, 27 C), ss_cold (slow devices, high res
 
 ## 4 Results at every corner
 
-The table below gives every row of the sign-off configuration at each corner. The figures are from `.ci/run` in a clean clone, as stated in section 10. The source column tells where each figure comes from. Rows on transistors simulate the whole generator with the switch array extracted from its layout (capacitance only) and every other block from its schematic, with estimated wire loads. A range at one corner spans the six fixed-seed mismatch samples of that corner. Rows that the specification states at typical have no entry at the other corners.
+The table below gives every row of the sign-off configuration at each corner. The figures are from `.ci/run` in a clean clone, as stated in section 11. The source column tells where each figure comes from. Rows on transistors simulate the whole generator with the switch array extracted from its layout (capacitance only) and every other block from its schematic, with estimated wire loads. A range at one corner spans the six fixed-seed mismatch samples of that corner. Rows that the specification states at typical have no entry at the other corners.
 
 <!-- results table: begin, written by scripts/datasheet_tables.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
@@ -106,13 +106,13 @@ The table below gives every row of the sign-off configuration at each corner. Th
 
 The recycling row is not met. Recycling halves at best the charge of the bottom plates and their parasitics, about 4.5 pC a cycle, while the switch gates and their level shifters draw about 5.6 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and four recorded attempts (`doc/recycling/`) show the row out of reach, so it stays open with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold, and stand open too (section 5). The ripple row is a stretch goal, and it is met at every corner.
 
-The drawn switch array has its own sign-off. It has zero DRC errors in the KLayout and Magic decks, matches its schematic in LVS, and its VPP half delivers at least 100 uA into 3.0 V at 10 MHz at every corner (row vpp_pump_current, section 10).
+The drawn switch array has its own sign-off. It has zero DRC errors in the KLayout and Magic decks, matches its schematic in LVS, and its VPP half delivers at least 100 uA into 3.0 V at 10 MHz at every corner (row vpp_pump_current, section 11).
 
 ## 5 Model
 
 The real-number model `model/whalepump_model.sv` runs the product RTL of the sequencer with rails that respond to it. Each pump is described by the charge that one transfer delivers into a rail held at each of five levels. Between two levels this gives an open-circuit level Voc and an output resistance R per transfer, and each transfer shares the flying capacitance T / R (T = 50 ns) with the rail, so the rail steps by (Voc - V) C / (C + Crail). The step reaches the rail with the transfer's own time constant, the time in which a held-rail transfer moves 1 - 1/e of its charge. Loads and the sense strings discharge the rails between transfers. While VPP is below VDD the precharge switch pulls it up as a square-law device, at its saturated current and then in its triode region. Once VPP is above VDD the VH reservoir adds to the 200 pF of the VPP rail, and the boosted shifters draw their gate charge from VPP. Each divider tap follows a rail change at once with its fast ratio and settles to its DC ratio with one time constant, and each comparator decides after its delay on its tap against VREF plus its offset.
 
-The model bench takes these parameters at each corner from block runs of the same corner: the switch array driven by the real plate drivers and level shifters at five fixed rail levels, the precharge switch into 200 pF with a current step that lifts VPP above VDD, the divider ramp, the divider and the comparator benches. It then runs the model and a transistor start-up of the whole generator, and compares them on VPP settling, on the times from enable to 2.0, 2.5 and 2.85 V (VPP) and -0.5 and -0.85 V (VBB), and on the highest VPP after settling. The table below gives the model's figures at each corner from the run of section 10, beside the transistor start-up of the same bench.
+The model bench takes these parameters at each corner from block runs of the same corner: the switch array driven by the real plate drivers and level shifters at five fixed rail levels, the precharge switch into 200 pF with a current step that lifts VPP above VDD, the divider ramp, the divider and the comparator benches. It then runs the model and a transistor start-up of the whole generator, and compares them on VPP settling, on the times from enable to 2.0, 2.5 and 2.85 V (VPP) and -0.5 and -0.85 V (VBB), and on the highest VPP after settling. The table below gives the model's figures at each corner from the run of section 11, beside the transistor start-up of the same bench.
 
 <!-- model table: begin, written by scripts/datasheet_tables.py -->
 | Figure | Unit | tt | ss_cold | ff_hot |
@@ -158,11 +158,54 @@ The modes of the generator are given below.
 | Standby | EN high, STBY high | slots of 100 ns, the slot registers clock-gated, 5 uA loads at most |
 | Regulation off | REG_OFF high | every phase runs, the rails rise toward their open-circuit levels |
 | Recycling off | REC_EN low | the drivers hold their plates through the dead slots |
-| Park | EN low | output switches open, charge and ground switches closed, VPP bottom plates low, VBB bottom plates high |
+| Park | EN low, CLK without an edge for the park delay, or VDD below its threshold (section 7) | output switches open, charge and ground switches closed, VPP bottom plates low, VBB bottom plates high |
 
-After EN rises the sequencer leaves its synchroniser in one clock, opens every top-plate switch in the next, and starts phase A in the third. Each pump starts with recycling off and enables it after its comparator first reports the rail beyond target, so that no top plate is pushed beyond its rail while the rails are low. With EN low the VPP precharge keeps VPP at VDD or above.
+After EN rises, the sequencer opens the charge and ground switches on the second clock edge, holds every top-plate switch open through the next clock, and starts phase A on the fourth edge. Each pump starts with recycling off and enables it after its comparator first reports the rail beyond target, so that no top plate is pushed beyond its rail while the rails are low. With EN low the VPP precharge keeps VPP at VDD or above.
 
-## 7 Timing
+## 7 Power-up and clock loss
+
+The generator parks its pumps (section 6) when EN is low, when CLK has had no edge for the park delay, and while VDD is below its rising threshold. Two monitors on VDD report the last two conditions, and the three causes share one asynchronous reset of the sequencer. The park is entered in two steps. Every top-plate switch and recycling switch opens at once and the drivers take their park levels, and the charge and ground switches close only when a gate sense reports all four output-switch gates at their off levels, after its own enable delay. No clock is needed for either step. Outside the park the monitors draw their bias and touch no top plate.
+
+The thresholds and delays are listed below, from the block benches of the run in section 11, on schematics. A range spans the corners, and with mismatch the six fixed-seed samples of each corner.
+
+| Parameter | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| park delay, CLK held low | 60.5 | 77.4 | 50.6 | ns |
+| park delay, CLK held high | 61.3 | 80.2 | 51.5 | ns |
+| CLK_OK release after the first CLK edge | 0.58 to 0.78 | 0.85 to 1.09 | 0.47 to 0.59 | ns |
+| gate sense enable delay | 16.8 | 19.0 | 16.0 | ns |
+| VDD rising threshold, with mismatch | 1.637 to 1.654 | 1.635 to 1.650 | 1.639 to 1.656 | V |
+| VDD falling threshold, with mismatch | 1.575 to 1.578 | 1.575 to 1.580 | 1.574 to 1.580 | V |
+| VDD_OK rise with VREF at 0 V, with mismatch | 1.35 to 1.39 | 1.49 to 1.52 | 1.25 to 1.26 | V |
+| clock monitor current, clock running | 0.91 | 0.81 | 1.15 | uA |
+| supply monitor current at 1.9 V, with mismatch | 1.48 to 1.57 | 1.24 to 1.34 | 1.78 to 1.88 | uA |
+
+After the clock returns or VDD passes its rising threshold, the sequencer waits three slot clocks and then starts as from EN, with LOCK low and recycling off until each rail first reaches its target. CLK must be free of runt pulses and extra edges, which the monitor cannot tell from a clock. VREF must be valid before VDD reaches 1.55 V, since a missing reference reads as a low threshold. Without it a second detector built on transistor thresholds still holds the park until VDD reaches the figure in the table. VDRV must ramp with VDD. A comparator that reports a rail beyond target by mistake cannot stall a pump, because four reports in a row inside target (0.2 us in fast mode, 0.8 us in standby) clear that pump's lock and recycling until its next report beyond target.
+
+The whole generator was run on transistors in two benches, with the switch array extracted and every other block on its schematic. The clock_stop bench holds CLK low for 1.2 us from the second half of a dead slot with both recycling switches closed, restarts it, holds it high for 0.3 us from the start of a phase slot with a VBB transfer, restarts it, and drops EN 2 ns into a VBB transfer. The supply_ramp bench ramps VDD and VDRV from zero to their level in 1 us with EN and REC_EN tied to VDD and the loads ramping with the supply. Both load each rail with 50 uA and 200 pF. Their figures are listed below.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Unit |
+|---|---|---|---|---|---|
+| supply current while parked by a stopped clock | 3.69 | 2.76 | 7.60 | | uA |
+| lowest VPP at the end of the 1.2 us stop | 2.751 | 2.759 | 2.774 | | V |
+| VPP back in its window after the clock returns | 0.131 | 0.135 | 0.088 | 5 | us |
+| VBB back in its window after the clock returns | 0.132 | 0.133 | 0.131 | 5 | us |
+| VBB top plate from VBB, clock stops and EN fall | -0.141 | -0.113 | -0.167 | -0.3 | V |
+| VPP top plate over its well, clock stops and EN fall | 0.103 | 0.076 | 0.161 | 0.3 | V |
+| ground and output switch of one VBB capacitor both on | 0 | 0 | 0 | 0 | ns |
+| VDD at which the park releases, 1 us ramp | 1.800 | 1.700 | 1.814 | | V |
+| VPP in its window after the end of the ramp | 0.514 | 0.793 | 0.386 | 5 | us |
+| VBB in its window after the end of the ramp | 0.513 | 0.735 | 0.439 | 5 | us |
+| VBB top plate from VBB, from zero supply | -0.247 | -0.255 | -0.274 | -0.3 | V |
+| VPP top plate over its well, from zero supply | 0.235 | 0.188 | 0.289 | 0.3 | V |
+
+On a 1 us ramp the supply monitor releases only at about the end of the ramp, because its comparator and reference-free detector respond within a few hundred nanoseconds, which is the safe direction. The slower ramps of `make ramps` (10 us, outside CI) are given in the design notes, section 9. The plots below are from the datasheet runs (section 10).
+
+![Clock stops at tt](clock_stop_tt.png)
+
+![Supply ramp at tt](supply_ramp_tt.png)
+
+## 8 Timing
 
 The table below gives the actions within one slot in fast mode. In standby the dead-slot actions take the first and the last half period of the slot.
 
@@ -173,7 +216,7 @@ The table below gives the actions within one slot in fast mode. In standby the d
 
 The recycling switch closes at least 0.5 ns after both final-stage gates of both drivers are off, and the drivers drive at least 0.5 ns after it opens. The sequencer closes at 40 MHz after place and route by the stock OpenROAD flow, with its slack at the slow and fast corners in section 4.
 
-## 8 Layout
+## 9 Layout
 
 The switch array is drawn by `layout/switch_array.py` with klayout.db and measures 290 x 305 um (88,395 um2). The four MIM capacitors take most of the area. The VPP switches with their switched n-wells and the VBB switches in one deep n-well sit on the left, with the recycling transmission gates between the capacitor pairs.
 
@@ -181,7 +224,7 @@ Every figure from the extracted switch array sees flying capacitors about 4% lar
 
 ![Switch array](switch_array.png)
 
-## 9 Plots
+## 10 Plots
 
 The plots are made by `scripts/plot_datasheet.py` from the runs of `make datasheet` in the work tree on 2026-12-23 at commit fbe9c86, which runs each bench with `signoff sim` at one corner with no mismatch samples. Each title names its bench and corner and whether the switch array is extracted. The runs are listed below.
 
@@ -212,7 +255,7 @@ The load steps of the transistors and of the model are compared below, both at t
 | most negative VBB with the loads off | -1.052 V | -1.058 V |
 | least negative VBB after the loads return | -0.975 V | -0.983 V |
 
-## 10 Sign-off run
+## 11 Sign-off run
 
 The figures of sections 4 and 5 are from `.ci/run` at commit ab79c8b, run on 2026-12-23 in a clean clone with the locked limits beside it and an empty HOME, alone on the machine. The run and its results are summarised below.
 

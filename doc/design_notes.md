@@ -18,6 +18,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | sign-off configuration | vpp_mean, vbb_mean and the start-up rows gave no value at ss_cold and ff_hot | the generated sequencer had only its `netlist` key, and a nominal run away from tt looks for its schematic | `schematic = "build/sequencer.spice"` beside it |
 | top level | with `abstol=1e-10 chgtol=1e-13` added to KLU, VPP climbed to 3.25 V in regulate at tt while VBB still regulated | the looser tolerances upset the VPP loop; the cause was not traced then, and the row on comparator decisions below is the likely one | top-level decks kept the default tolerances and added only `klu` and `bypass=1`, until the row below |
 | standby bench | no figure: a 14 us run held only 5 VPP transfers where 6 were needed, and cost about 20 CPU-minutes | with 5 uA loads each rail transfers only every 2.2 us | charge balance over one clear transfer of each rail in a 2.2 us run (section 3) |
+| standby bench at tt | no figure: the VPP transfer came at 1.93 us, so its window ended after the 2.2 us run | the park release waits one more clock and the monitors move the first transfers | run lengthened to 2.4 us |
 | recycle bench | ratio 0.981 from 5-cycle windows against 0.931 from 10-cycle windows | the rails drift from their preset for about 1.5 us after start, and the windows counted the charge stored on them | rails preset to the free-running levels with recycling (3.457 V, -1.685 V) and the charge left on each rail taken out of its window; 13.83 pC a cycle with recycling, equal to the last cycles of a 2.5 us run with recycling on throughout |
 | startup at ss_cold | VPP peaks at 1.51 V at 0.5 us, then sags to 1.09 V by 2.4 us and never enters its window | the same run with VH saved shows VH falling from 1.61 V to 0.70 V as VPP passes about 1.2 V: the VDD-side selector PMOS (gate at VPP) is off once VPP is within a threshold of VDD, and the VPP-side one waits for VPP a threshold above VDD, so the shifters drain the reservoir | selector with a threshold-matched comparator (row above); VPP settles in 0.61 us at ss_cold and VH stays within 0.09 V of the higher input |
 | regulate at tt | floating bottom plates kicked to -0.25 V (pb1) and +2.0 V (pb2) in the dead slot after a transfer | the drivers three-stated on the slot edge that opened the top-plate switches, so the switch gates' charge moved the floating plates | drivers hold their plates through the first half of the dead slot and float only while the recycling switch is closed; a recycling gate driver with a 1.0 to 1.5 ns turn-on delay keeps the break gap; bottom plates within -0.03 and +0.04 V of their rails at tt |
@@ -88,7 +89,7 @@ The rails of the regulate bench are preset 20 mV beyond target. Both pumps run t
 
 ## 3 Standby current by charge balance
 
-With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.2 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 31.2 uA at tt, with the switch array extracted and the other blocks on their schematics: 9.1 uA idle, and transfers of 33.9 pC (VPP) and 18.5 pC (VBB) at 427 kHz and 413 kHz.
+With 5 uA loads each rail transfers about every 2.2 us, so a run that holds many transfers would cost tens of CPU-minutes. The standby figure is therefore built from one clear transfer of each rail in a 2.4 us run, with the rails preset so that their next transfers fall apart. In steady state a rail transfers at the rate that replaces its load charge, which is its droop rate over its net step per transfer. The average current is the idle current, taken over whole 200 ns periods between transfers, plus each rail's transfer rate times the extra supply charge of one transfer, taken from 125 ns before to 275 ns after its output switch closes. `.ci/run` of 2026-12-22 gave 31.2 uA at tt, with the switch array extracted and the other blocks on their schematics: 9.1 uA idle, and transfers of 33.9 pC (VPP) and 18.5 pC (VBB) at 427 kHz and 413 kHz.
 
 ## 4 Charge budget of recycling
 
