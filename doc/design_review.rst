@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, CL rows from the review of the plan change for clock loss and low supply (doc/power_up_and_clock_loss.md), and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23 (exit 0, SIGNOFF PASS for the switch array, SIGNOFF OPEN for the generator), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
+The table keeps each finding, its fix, and the run that covers it. DR rows come from the review of the plan, SR rows from a second reading of it, R rows from the reviews of the first whole circuit and of the landed generator, AR rows from the review of recycling attempt 4, CL rows from the review of the plan change for clock loss and low supply (doc/power_up_and_clock_loss.md), and L, M and S rows from readings of the logic, the model and the simulations. Figures are from ``.ci/run`` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23 (exit 0, SIGNOFF PASS for the switch array, SIGNOFF OPEN for the generator); the CL rows, and rows that name it, are from the run of commit 36d4b79 (exit 0, SIGNOFF OPEN, 88 of 90 rows met), with the switch array extracted from its layout and every other block on its schematic, given for tt, ss_cold and ff_hot in that order, unless the row names another run. Rows marked open stand in the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the new benches add about 30 CPU-minutes to CI
      - medium
      - the stops last only what each case needs, one 2.5 us clock_stop run holds both stops and the EN fall, and the supply ramp is 1 us in CI (10 us in make ramps)
-     - whole .ci/run: (see section 6) CPU-minutes (design notes, section 6)
+     - whole .ci/run of 36d4b79: 177.6 CPU-minutes with one other simulation sharing the machine, 159.7 alone for 56e10cc; over the 130 budget, open (pending list)
    * - CL-8
      - a pull-down that is on at any VDD is not on below its threshold, fights the pull-up when VDD_OK is high, and a hysteresis switch near the tap lacks gate drive
      - low
@@ -235,7 +235,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - step 2 can fail (VH or VDD - VBB too low for the sense early in a ramp) and then top plates float
      - low
      - bounded and stated: VPP stays at or above VDD through the precharge, a VPP top plate falls no lower than VPP - VDRV, and VBB top plates only rise; well_park ties the VPP switch wells up from VDD through a native device while parked
-     - supply_ramp, excursion rows below from zero supply
+     - supply_ramp with a 1 us ramp: VBB top plate -0.274 V and VPP well 0.289 V at worst (ff_hot); a 10 us ramp at ss_cold (make ramps) took a VBB top plate 0.849 V below VBB, open
    * - CL-12
      - a clock returning low releases CLK_OK about 1 ns after the rising edge that clocks the synchroniser, a correlated race
      - low
@@ -250,7 +250,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - 40 ns is 2.7 times the longest clock level, not three; the timeout at lower supply and the monitors' current were unstated
      - low
      - ratio corrected in the plan change; the park delay is given at 1.55 V too; the monitors' current is counted in idd_fast and idd_standby
-     - clock_monitor_block: park delay 50.6 to 80.2 ns (rows park_delay_low and park_delay_high); 93.4 and 95.9 ns at tt and 1.55 V (run outside CI); standby at tt (section 4 of the datasheet) uA
+     - clock_monitor_block: park delay 50.6 to 80.2 ns (rows park_delay_low and park_delay_high); 93.4 and 95.9 ns at tt and 1.55 V (run outside CI); standby at tt 33.52 uA
    * - L-1
      - the first synchroniser stage of EN drives the asynchronous resets of the eight top-plate switch registers, so an EN edge close to the slot clock can release them from a metastable node
      - low

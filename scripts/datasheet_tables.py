@@ -28,6 +28,8 @@ SOURCES = {
     "startup": "transistors, extracted core",
     "standby": "transistors, extracted core",
     "recycle": "transistors, extracted core",
+    "clock_stop": "transistors, extracted core",
+    "supply_ramp": "transistors, extracted core",
     "model": "model against transistors",
     "sequencer_sim": "RTL with the model",
     "sequencer_flow": "routed sequencer",

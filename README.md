@@ -14,6 +14,8 @@ whalepump is a transistor-level SKY130 IP that generates both transfer-gate rail
         |<-- vpp_high -- [comparator_n] <- [divider_vpp] <- VPP
         |<-- vbb_low  -- [comparator_p] <- [divider_vbb] <- VREF, VBB
    [boost_supply]: VH = max(VDD, VPP), VPP precharge to VDD at enable
+   [clock_monitor] CLK -> clk_ok, [supply_monitor] VDD, VREF -> vdd_ok: park the pumps
+   [gate_sense]: output gates off -> second step of the park; [well_park]: VPP wells held up in park
 ```
 
 The switch array (four MIM capacitors, the top-plate switches and the recycling switches) is drawn by `layout/switch_array.py`. It measures 290 x 305 um (88,395 um2), and `doc/switch_array.png` shows it.
@@ -44,7 +46,7 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner, the model an
 | VPP top plate over its well, start-up | 0.3 V | 0.238 V | ff_hot | transistors | met |
 | current the drawn VPP pump delivers into 3.0 V | 100 uA | 191.6 uA | ss_cold | extracted switch array | met |
 
-The run is `.ci/run` at commit ab79c8b in a clean clone with an empty HOME on 2026-12-23, alone on the machine. It exited 0. `signoff run` ended SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator, which met 47 of its 50 rows and caught its three planted faults; the three open rows stand in `signoff/pending`. The recycling ratio is out of reach by the charge budget and four recorded attempts (`doc/recycling/`), and is printed with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold only. The run took 118.2 CPU-minutes (117.2 user, 1.0 system) and 24.2 minutes on 8 cores. A run of commit fbe9c86 gave the same value on every row.
+The figures above are from `.ci/run` at commit ab79c8b, before the park on clock loss and low supply. The last run, of commit 36d4b79 in a clean clone with an empty HOME on 2026-12-23, exited 0 with SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator: 88 of its 90 rows met and its four planted faults caught. The two open rows stand in `signoff/pending`: the recycling ratio (0.847, out of reach by the charge budget and four recorded attempts in `doc/recycling/`) and the model's VBB crossing of -0.5 V at ss_cold (14.7%). In that run VPP ranged 2.949 to 3.082 V and VBB -1.074 to -0.962 V with mismatch, idd_fast was 209.0 uA and idd_standby 33.5 uA. A stopped clock parks the pumps within 50.6 to 80.2 ns, a supply ramp holds them parked until VDD reaches 1.64 V, and every top plate stays within 0.3 V in both benches at every corner (datasheet, section 7). The run took 177.6 CPU-minutes and 35.4 minutes on 8 cores, over the 130-minute budget. A 10 us supply ramp at ss_cold, outside CI, still takes a VBB top plate 0.849 V below VBB, which is open (`doc/design_notes.md`, section 9).
 
 Every project excursion row lies at least 30 mV inside its limit at every corner. The extraction counts each MIM capacitor about 4% high, because the kit's Magic technology file orders the MIM plane after metal4 (`make mim-check`, design notes, section 8). The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
 
@@ -57,11 +59,12 @@ The main job is `make sim`, and the tests are `make check`. Each does its own se
 | `make` | synthesise the sequencer onto sky130_fd_sc_hd, write its SPICE netlist, and draw the switch array |
 | `make sim` | regulate bench at tt, plot of VPP and VBB in `doc/regulate_tt.png` |
 | `make check` | the test command: unit tests, the Icarus sequencer benches around the model, and `signoff run` on the switch array and on the generator |
-| `make datasheet` | bench runs of the datasheet plots and the plots in `doc/` (datasheet, section 9) |
+| `make datasheet` | bench runs of the datasheet plots and the plots in `doc/` (datasheet, section 10) |
 | `make tables` | the datasheet's results and model tables from the last `signoff run` of the generator |
 | `make layout` | draw the switch array into `build/gds/switch_array.gds` and its picture `doc/switch_array.png` |
 | `make flow` | place and route the sequencer with the OpenROAD flow into `build/flow` and print its violations and worst slacks |
 | `make crossings` | block benches, regulate and startup at four crossed corners, outside CI (`doc/design_notes.md`, section 5) |
+| `make ramps` | the supply_ramp bench with a 10 us ramp at tt, ss_cold and ff_hot, outside CI (`doc/design_notes.md`, section 9) |
 | `make mim-check` | the switch array extracted with the MIM plane ordered correctly, and the pump and startup benches at ss_cold on it, outside CI, through `signoff/variants/mim_corrected.toml` |
 
 The project needs the `signoff` command of this machine. Its last line is the verdict, and only SIGNOFF PASS is signed off. It also needs ngspice, Yosys, Icarus Verilog, Magic, Netgen, OpenROAD with its flow scripts under `FLOW_HOME`, KLayout, the sky130A kit under `PDK_ROOT`, Python 3 (`make setup` installs numpy, matplotlib and pytest where they are missing), and a Python with the klayout module in `PYTHON_EXE` (otherwise `make setup` installs klayout).

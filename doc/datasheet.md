@@ -51,60 +51,100 @@ The table below gives every row of the sign-off configuration at each corner. Th
 <!-- results table: begin, written by scripts/datasheet_tables.py -->
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| vpp_low | at least 2.85, at most 3.2 | V | 2.951 to 2.991 | 2.943 to 2.99 | 2.955 to 2.991 | transistors, extracted core |
-| vpp_high | at least 2.85, at most 3.2 | V | 3.028 to 3.068 | 3.013 to 3.041 | 3.048 to 3.077 | transistors, extracted core |
-| vbb_low | at least -1.15, at most -0.85 | V | -1.069 to -1.046 | -1.064 to -1.042 | -1.073 to -1.046 | transistors, extracted core |
-| vbb_high | at least -1.15, at most -0.85 | V | -0.9926 to -0.9669 | -0.9885 to -0.9663 | -0.9846 to -0.9675 | transistors, extracted core |
-| vpp_mean_typ | at least 2.85, at most 3.2 | V | 3.018 |  |  | transistors, extracted core |
-| vbb_mean_typ | at least -1.15, at most -0.85 | V | -1.022 |  |  | transistors, extracted core |
-| vpp_mean | at least 2.85, at most 3.2 | V | 3.018 | 3.008 | 3.026 | transistors, extracted core |
-| vbb_mean | at least -1.15, at most -0.85 | V | -1.022 | -1.017 | -1.019 | transistors, extracted core |
-| vpp_settle | at most 5 | us | 0.4572 | 0.6097 | 0.4033 | transistors, extracted core |
-| vbb_settle | at most 5 | us | 0.4096 | 0.4547 | 0.4533 | transistors, extracted core |
-| idd_fast | at most 500 | uA | 203.5 |  |  | transistors, extracted core |
-| idd_standby | at most 60 | uA | 30.43 |  |  | transistors, extracted core |
-| recycle_ratio | at most 0.75 |  | 0.843 |  |  | transistors, extracted core |
-| model_settle | at most 15 | % | 0.1302 | 1.003 | 0.3572 | model against transistors |
+| vpp_low | at least 2.85, at most 3.2 | V | 2.957 to 2.986 | 2.949 to 2.984 | 2.949 to 2.985 | transistors, extracted core |
+| vpp_high | at least 2.85, at most 3.2 | V | 3.032 to 3.063 | 3.012 to 3.043 | 3.043 to 3.082 | transistors, extracted core |
+| vbb_low | at least -1.15, at most -0.85 | V | -1.074 to -1.049 | -1.065 to -1.047 | -1.071 to -1.04 | transistors, extracted core |
+| vbb_high | at least -1.15, at most -0.85 | V | -0.998 to -0.9662 | -0.9891 to -0.9716 | -0.991 to -0.9618 | transistors, extracted core |
+| vpp_mean_typ | at least 2.85, at most 3.2 | V | 3.017 |  |  | transistors, extracted core |
+| vbb_mean_typ | at least -1.15, at most -0.85 | V | -1.02 |  |  | transistors, extracted core |
+| vpp_mean | at least 2.85, at most 3.2 | V | 3.017 | 3.006 | 3.021 | transistors, extracted core |
+| vbb_mean | at least -1.15, at most -0.85 | V | -1.02 | -1.02 | -1.021 | transistors, extracted core |
+| vpp_settle | at most 5 | us | 0.4803 | 0.5884 | 0.4277 | transistors, extracted core |
+| vbb_settle | at most 5 | us | 0.4352 | 0.4799 | 0.4786 | transistors, extracted core |
+| idd_fast | at most 500 | uA | 209 |  |  | transistors, extracted core |
+| idd_standby | at most 60 | uA | 33.52 |  |  | transistors, extracted core |
+| recycle_ratio | at most 0.75 |  | 0.8471 |  |  | transistors, extracted core |
+| model_settle | at most 15 | % | 0.09722 | 0.4415 | 8.078 | model against transistors |
 | logic_bench | at most 0 |  | 0 |  |  | RTL with the model |
 | logic_reset | at most 0 |  | 0 |  |  | RTL with the model |
 | flow_violations | at most 0 |  | 0 |  |  | routed sequencer |
-| flow_setup_slack | at least 0 | ns | 0.9089 |  |  | routed sequencer |
-| flow_hold_slack | at least 0 | ns | 0.128 |  |  | routed sequencer |
-| vpp_ripple | at most 120 (stretch) | mV | 84.66 | 65.14 | 88.31 | transistors, extracted core |
+| flow_setup_slack | at least 0 | ns | 0.5324 |  |  | routed sequencer |
+| flow_hold_slack | at least 0 | ns | 0.125 |  |  | routed sequencer |
+| vpp_ripple | at most 120 (stretch) | mV | 75.36 | 61.25 | 89.25 | transistors, extracted core |
 | vpp_startup_low | at least 2.85, at most 3.2 | V | 2.85 | 2.85 | 2.85 | transistors, extracted core |
-| vpp_startup_high | at least 2.85, at most 3.2 | V | 3.057 | 3.04 | 3.069 | transistors, extracted core |
-| vbb_startup_low | at least -1.15, at most -0.85 | V | -1.059 | -1.057 | -1.064 | transistors, extracted core |
+| vpp_startup_high | at least 2.85, at most 3.2 | V | 3.058 | 3.034 | 3.065 | transistors, extracted core |
+| vbb_startup_low | at least -1.15, at most -0.85 | V | -1.059 | -1.056 | -1.062 | transistors, extracted core |
 | vbb_startup_high | at least -1.15, at most -0.85 | V | -0.85 | -0.85 | -0.85 | transistors, extracted core |
-| vbb_plate_regulate | at least -0.3 | V | -0.1228 | -0.09244 | -0.1457 | transistors, extracted core |
-| vbb_plate_startup | at least -0.3 | V | -0.221 | -0.1815 | -0.2548 | transistors, extracted core |
-| vbb_plate_park | at least -0.3 | V | -0.03357 | -0.07899 | -0.03576 | transistors, extracted core |
-| vpp_plate_regulate | at least -0.3 | V | 1.585 | 1.576 | 1.591 | transistors, extracted core |
-| vpp_plate_startup | at least -0.3 | V | 0.7238 | 0.4926 | 0.7736 | transistors, extracted core |
-| vpp_well_regulate | at most 0.3 | V | 0.06374 | 0.04328 | 0.1002 | transistors, extracted core |
-| vpp_well_startup | at most 0.3 | V | 0.2119 | 0.2084 | 0.2378 | transistors, extracted core |
-| bottom_plate_low_regulate | at least -0.3 | V | -0.02758 | -0.02535 | -0.02956 | transistors, extracted core |
-| bottom_plate_high_regulate | at most 0.3 | V | 0.03502 | 0.04005 | 0.03094 | transistors, extracted core |
-| bottom_plate_low_startup | at least -0.3 | V | -0.1015 | -0.1396 | -0.09291 | transistors, extracted core |
-| bottom_plate_high_startup | at most 0.3 | V | 0.2474 | 0.2457 | 0.2449 | transistors, extracted core |
-| bottom_plate_park_low | at least -0.3 | V | -0.01883 | -0.01537 | -0.01971 | transistors, extracted core |
-| bottom_plate_park_high | at most 0.3 | V | 0.1677 | 0.1509 | 0.05216 | transistors, extracted core |
-| vh_margin_startup | at least -0.2 | V | -0.08525 | -0.08906 | -0.08958 | transistors, extracted core |
+| vbb_plate_regulate | at least -0.3 | V | -0.123 | -0.09211 | -0.1463 | transistors, extracted core |
+| vbb_plate_startup | at least -0.3 | V | -0.2223 | -0.1832 | -0.2566 | transistors, extracted core |
+| vbb_plate_park | at least -0.3 | V | -0.1159 | -0.06953 | -0.037 | transistors, extracted core |
+| vpp_plate_regulate | at least -0.3 | V | 1.586 | 1.577 | 1.589 | transistors, extracted core |
+| vpp_plate_startup | at least -0.3 | V | 0.7614 | 0.6802 | 0.7922 | transistors, extracted core |
+| vpp_well_regulate | at most 0.3 | V | 0.06363 | 0.0459 | 0.09806 | transistors, extracted core |
+| vpp_well_startup | at most 0.3 | V | 0.2051 | 0.1887 | 0.2411 | transistors, extracted core |
+| bottom_plate_low_regulate | at least -0.3 | V | -0.02854 | -0.02564 | -0.03089 | transistors, extracted core |
+| bottom_plate_high_regulate | at most 0.3 | V | 0.03355 | 0.03821 | 0.03091 | transistors, extracted core |
+| bottom_plate_low_startup | at least -0.3 | V | -0.08938 | -0.09111 | -0.0863 | transistors, extracted core |
+| bottom_plate_high_startup | at most 0.3 | V | 0.2416 | 0.2427 | 0.2367 | transistors, extracted core |
+| bottom_plate_park_low | at least -0.3 | V | -0.1099 | -0.02982 | -0.04714 | transistors, extracted core |
+| bottom_plate_park_high | at most 0.3 | V | 0.06463 | 0.151 | 0.0648 | transistors, extracted core |
+| vh_margin_startup | at least -0.2 | V | -0.09441 | -0.07357 | -0.09152 | transistors, extracted core |
 | vh_gap_regulate | at most 0.1 | V | 0.005984 to 0.005988 | 0.005057 to 0.005059 | 0.005596 to 0.005599 | block schematic |
 | recycle_break_gap | at least 0.5 | ns | 1.236 | 1.525 | 1.01 | block schematic |
 | recycle_make_gap | at least 0.5 | ns | 1.274 | 1.551 | 1.066 | block schematic |
 | cmp_n_hold | at least 1 |  | 1 | 1 | 1 | block schematic |
 | cmp_p_hold | at least 1 |  | 1 | 1 | 1 | block schematic |
+| gate_sense_delay | at least 5 | ns | 16.82 | 19.03 | 15.96 | block schematic |
+| gate_sense_vpp_level | at most 1.1 | V | 0.8742 | 1.014 | 0.745 | block schematic |
+| gate_sense_vbb_level | at most 0.8 | V | 0.5782 | 0.6952 | 0.4594 | block schematic |
+| clock_stop_recycling | at least 1 |  | 1 | 1 | 1 | transistors, extracted core |
+| clock_stop_transfer | at least 1 |  | 1 | 1 | 1 | transistors, extracted core |
+| en_fall_transfer | at least 1 |  | 1 | 1 | 1 | transistors, extracted core |
+| vbb_plate_clock | at least -0.3 | V | -0.1411 | -0.1112 | -0.1673 | transistors, extracted core |
+| vpp_plate_clock | at least -0.3 | V | 1.29 | 1.352 | 1.219 | transistors, extracted core |
+| vpp_well_clock | at most 0.3 | V | 0.1031 | 0.07585 | 0.1606 | transistors, extracted core |
+| bottom_plate_low_clock | at least -0.3 | V | -0.1156 | -0.1067 | -0.112 | transistors, extracted core |
+| bottom_plate_high_clock | at most 0.3 | V | 0.1743 | 0.1681 | 0.1824 | transistors, extracted core |
+| vbb_plate_ramp | at least -0.3 | V | -0.2469 | -0.2551 | -0.2743 | transistors, extracted core |
+| vpp_plate_ramp | at least -0.3 | V | -3.953e-08 | -3.489e-08 | -4.375e-08 | transistors, extracted core |
+| vpp_well_ramp | at most 0.3 | V | 0.2347 | 0.1883 | 0.2885 | transistors, extracted core |
+| bottom_plate_low_ramp | at least -0.3 | V | -0.07779 | -0.08307 | -0.07071 | transistors, extracted core |
+| bottom_plate_high_ramp | at most 0.3 | V | 0.2397 | 0.2439 | 0.24 | transistors, extracted core |
+| vpp_recovery_clock_low | at most 5 | us | 0.1309 | 0.1353 | 0.08805 | transistors, extracted core |
+| vpp_recovery_clock_high | at most 5 | us | 0 | 0 | 0 | transistors, extracted core |
+| vbb_recovery_clock_low | at most 5 | us | 0.1317 | 0.1333 | 0.1314 | transistors, extracted core |
+| vbb_recovery_clock_high | at most 5 | us | 0 | 0 | 0 | transistors, extracted core |
+| vbb_switch_overlap | at most 0 | ns | 0 | 0 | 0 | transistors, extracted core |
+| vpp_recovery_ramp | at most 5 | us | 0.5179 | 0.7966 | 0.3888 | transistors, extracted core |
+| vbb_recovery_ramp | at most 5 | us | 0.5163 | 0.7391 | 0.4417 | transistors, extracted core |
+| park_delay_low | at least 40, at most 100 | ns | 60.45 | 77.35 | 50.63 | block schematic |
+| park_delay_high | at least 40, at most 100 | ns | 61.31 | 80.25 | 51.55 | block schematic |
+| clk_release_low | at most 5 | ns | 0.5809 | 0.8488 | 0.4686 | block schematic |
+| clk_release_high | at most 5 | ns | 0.7766 | 1.092 | 0.5897 | block schematic |
+| clk_false_trips | at most 0 |  | 0 | 0 | 0 | block schematic |
+| clk_midrail | at least 1 |  | 1 | 1 | 1 | block schematic |
+| clk_monitor_idd_running | at most 1.5 | uA | 0.9129 | 0.8085 | 1.151 | block schematic |
+| clk_monitor_idd_held | at most 1.5 | uA | 0.14 | 0.1034 | 0.1881 | block schematic |
+| clk_ok_powerup | at most 0.17 | V | 0.04465 | 0.05488 | 0.0366 | block schematic |
 | vpp_divider_ramp | at least -0.2, at most 0.2 | % | -0.02037 | -0.1181 | 0.1405 | block schematic |
 | vbb_divider_ramp | at least -0.2, at most 0.2 | % | -0.008423 | -0.03668 | 0.03118 | block schematic |
-| model_vpp_cross_2v0 | at most 5 | % | 0.781 | 2.651 | 2.068 | model against transistors |
-| model_vpp_cross_2v5 | at most 5 | % | 1.772 | 9.888 | 2.833 | model against transistors |
-| model_vpp_cross_2v85 | at most 5 | % | 0.1302 | 1.003 | 0.02233 | model against transistors |
-| model_vbb_cross_0v5 | at most 5 | % | 3.192 | 7.235 | 0.7265 | model against transistors |
-| model_vbb_cross_0v85 | at most 5 | % | 0.2274 | 0.859 | 1.079 | model against transistors |
-| model_vpp_max | at most 20 | mV | 8.998 | 8.275 | 12.38 | model against transistors |
+| vdd_rise | at least 1.6, at most 1.68 | V | 1.637 to 1.654 | 1.635 to 1.65 | 1.639 to 1.656 | block schematic |
+| vdd_fall | at least 1.55 | V | 1.575 to 1.578 | 1.575 to 1.58 | 1.574 to 1.58 | block schematic |
+| vdd_hysteresis | at least 30 | mV | 62.23 to 75.3 | 60.24 to 69.19 | 64.29 to 75.99 | block schematic |
+| trip_novref | at least 1.0, at most 1.58 | V | 1.347 to 1.393 | 1.486 to 1.523 | 1.252 to 1.262 | block schematic |
+| trip_tracking | at least 1.0, at most 1.58 | V | 1.347 to 1.393 | 1.486 to 1.523 | 1.252 to 1.262 | block schematic |
+| vdd_ok_low | at most 0.1 | V | 0.01848 to 0.02272 | 0.01792 to 0.01925 | 0.02617 to 0.04045 | block schematic |
+| monitor_idd | at most 2.5 | uA | 1.477 to 1.573 | 1.245 to 1.342 | 1.783 to 1.88 | block schematic |
+| monitor_chatter | at most 0 |  | 0 | 0 | 0 | block schematic |
+| model_vpp_cross_2v0 | at most 5 | % | 0.1811 | 0.003506 | 1.23 | model against transistors |
+| model_vpp_cross_2v5 | at most 5 | % | 1.168 | 1.143 | 1.864 | model against transistors |
+| model_vpp_cross_2v85 | at most 5 | % | 0.09722 | 0.4415 | 0.8059 | model against transistors |
+| model_vbb_cross_0v5 | at most 5 | % | 3.761 | 14.71 | 0.6336 | model against transistors |
+| model_vbb_cross_0v85 | at most 5 | % | 0.2748 | 1.207 | 1.205 | model against transistors |
+| model_vpp_max | at most 20 | mV | 9.784 | 3.697 | 11.38 | model against transistors |
 <!-- results table: end -->
 
-The recycling row is not met. Recycling halves at best the charge of the bottom plates and their parasitics, about 4.5 pC a cycle, while the switch gates and their level shifters draw about 5.6 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and four recorded attempts (`doc/recycling/`) show the row out of reach, so it stays open with its best figure. The model's crossings of 2.5 V (VPP) and -0.5 V (VBB) miss their 5% at ss_cold, and stand open too (section 5). The ripple row is a stretch goal, and it is met at every corner.
+The recycling row is not met. Recycling halves at best the charge of the bottom plates and their parasitics, about 4.5 pC a cycle, while the switch gates and their level shifters draw about 5.6 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and four recorded attempts (`doc/recycling/`) show the row out of reach, so it stays open with its best figure. The model's crossing of -0.5 V (VBB) misses its 5% at ss_cold (14.7%) and stands open too (section 5). The ripple row is a stretch goal, and it is met at every corner.
 
 The drawn switch array has its own sign-off. It has zero DRC errors in the KLayout and Magic decks, matches its schematic in LVS, and its VPP half delivers at least 100 uA into 3.0 V at 10 MHz at every corner (row vpp_pump_current, section 11).
 
@@ -117,12 +157,12 @@ The model bench takes these parameters at each corner from block runs of the sam
 <!-- model table: begin, written by scripts/datasheet_tables.py -->
 | Figure | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| VPP settling, transistors | us | 0.4572 | 0.6097 | 0.4033 |
-| VPP settling, model | us | 0.4566 | 0.6035 | 0.4019 |
-| VPP settling error | % | 0.1302 | 1.003 | 0.3572 |
-| VBB settling, transistors | us | 0.4096 | 0.4547 | 0.4533 |
-| VBB settling, model | us | 0.4105 | 0.4178 | 0.4173 |
-| VBB settling error | % | 0.2274 | 8.115 | 7.951 |
+| VPP settling, transistors | us | 0.4803 | 0.5884 | 0.4277 |
+| VPP settling, model | us | 0.4799 | 0.5858 | 0.3932 |
+| VPP settling error | % | 0.09722 | 0.4415 | 8.078 |
+| VBB settling, transistors | us | 0.4352 | 0.4799 | 0.4786 |
+| VBB settling, model | us | 0.4364 | 0.4453 | 0.4763 |
+| VBB settling error | % | 0.2748 | 7.213 | 0.4774 |
 | VPP pump open-circuit level, 2.8 to 3.2 V span | V | 3.589 | 3.386 | 3.795 |
 | VPP pump output resistance, same span | kohm | 1.679 | 1.528 | 1.877 |
 | VBB pump open-circuit level, -0.9 to -1.2 V span | V | -1.73 | -1.64 | -1.819 |
@@ -130,23 +170,23 @@ The model bench takes these parameters at each corner from block runs of the sam
 | VPP precharge switch | ohm | 91.99 | 109.4 | 82.09 |
 | VPP trip level, divider and comparator offset | V | 3 | 2.999 | 2.998 |
 | VBB trip level, divider and comparator offset | V | -1.002 | -1.001 | -1.002 |
-| VPP mean in regulation, 50 uA | V | 3.019 | 3.01 | 3.022 |
-| VBB mean in regulation, 50 uA | V | -1.022 | -1.019 | -1.023 |
-| VPP ripple, 50 uA | mV | 72.98 | 53.22 | 82.86 |
-| VBB ripple, 50 uA | mV | 73.16 | 67.11 | 72.9 |
-| highest VPP after a 50 to 0 uA step | V | 3.035 | 3.02 | 3.031 |
-| most negative VBB after a 50 to 0 uA step | V | -1.058 | -1.054 | -1.06 |
-| lowest VPP after a 0 to 50 uA step | V | 2.976 | 2.978 | 2.969 |
-| least negative VBB after a 0 to 50 uA step | V | -0.9831 | -0.9824 | -0.9843 |
-| lowest VPP in standby, 5 uA | V | 2.988 | 2.988 | 2.982 |
-| least negative VBB in standby, 5 uA | V | -0.9933 | -0.9956 | -0.9955 |
-| highest VPP after 1 us of REG_OFF, 50 uA | V | 3.409 | 3.236 | 3.566 |
-| most negative VBB after 1 us of REG_OFF, 50 uA | V | -1.529 | -1.463 | -1.568 |
-| VPP 2 us after EN falls, 50 uA | V | 2.516 | 2.518 | 2.595 |
-| VBB 2 us after EN falls, 50 uA | V | -0.5098 | -0.5141 | -0.5451 |
+| VPP mean in regulation, 50 uA | V | 3.02 | 3.01 | 3.019 |
+| VBB mean in regulation, 50 uA | V | -1.021 | -1.02 | -1.022 |
+| VPP ripple, 50 uA | mV | 74.13 | 53.16 | 84.65 |
+| VBB ripple, 50 uA | mV | 73.11 | 66.83 | 72.49 |
+| highest VPP after a 50 to 0 uA step | V | 3.047 | 3.041 | 3.048 |
+| most negative VBB after a 50 to 0 uA step | V | -1.062 | -1.057 | -1.065 |
+| lowest VPP after a 0 to 50 uA step | V | 2.975 | 2.978 | 2.977 |
+| least negative VBB after a 0 to 50 uA step | V | -0.9828 | -0.9836 | -0.9836 |
+| lowest VPP in standby, 5 uA | V | 2.986 | 2.988 | 2.982 |
+| least negative VBB in standby, 5 uA | V | -0.9926 | -0.9941 | -0.9924 |
+| highest VPP after 1 us of REG_OFF, 50 uA | V | 3.405 | 3.235 | 3.56 |
+| most negative VBB after 1 us of REG_OFF, 50 uA | V | -1.521 | -1.456 | -1.557 |
+| VPP 2 us after EN falls, 50 uA | V | 2.523 | 2.524 | 2.601 |
+| VBB 2 us after EN falls, 50 uA | V | -0.516 | -0.5201 | -0.5515 |
 <!-- model table: end -->
 
-The model predicts VPP settling within 1.0% at every corner, against the 15% of the specification, and the highest VPP after settling within 12.4 mV. Its crossing times agree within 3.2% at tt and ff_hot. At ss_cold the crossings of 2.5 V (VPP) and -0.5 V (VBB) are 9.9% and 7.2% off: between 1.8 and 2.2 V the transistor start-up gains about 15% less a transfer than the held-level characterisation says, while VH follows VPP within 25 mV, and the first two VBB transfers after enable deliver about 14% more. Neither cause has been found, and both rows stand open.
+The model predicts VPP settling within 8.1% at every corner (ff_hot the worst), against the 15% of the specification, and the highest VPP after settling within 11.4 mV. Its crossing times agree within 3.8% at tt and ff_hot and within 1.2% at ss_cold except the crossing of -0.5 V (VBB), which is 14.7% off at ss_cold: the first VBB transfers after enable deliver more than the held-level characterisation says. Its cause has not been found, and the row stands open. The model parks as the transistors do, on EN low, on a clock without an edge for 60 ns and while its VDD is below 1.64 V (1.60 V falling), and its gate sense closes the charge and ground switches 10 ns into the park. These are typical figures of the monitors' block benches, fixed in the model rather than taken from each corner.
 
 ## 6 Modes
 
@@ -190,16 +230,16 @@ The whole generator was run on transistors in two benches, with the switch array
 | lowest VPP at the end of the 1.2 us stop | 2.751 | 2.759 | 2.774 | | V |
 | VPP back in its window after the clock returns | 0.131 | 0.135 | 0.088 | 5 | us |
 | VBB back in its window after the clock returns | 0.132 | 0.133 | 0.131 | 5 | us |
-| VBB top plate from VBB, clock stops and EN fall | -0.141 | -0.113 | -0.167 | -0.3 | V |
+| VBB top plate from VBB, clock stops and EN fall | -0.141 | -0.111 | -0.167 | -0.3 | V |
 | VPP top plate over its well, clock stops and EN fall | 0.103 | 0.076 | 0.161 | 0.3 | V |
 | ground and output switch of one VBB capacitor both on | 0 | 0 | 0 | 0 | ns |
 | VDD at which the park releases, 1 us ramp | 1.800 | 1.700 | 1.814 | | V |
-| VPP in its window after the end of the ramp | 0.514 | 0.793 | 0.386 | 5 | us |
-| VBB in its window after the end of the ramp | 0.513 | 0.735 | 0.439 | 5 | us |
+| VPP in its window after the end of the ramp | 0.518 | 0.797 | 0.389 | 5 | us |
+| VBB in its window after the end of the ramp | 0.516 | 0.739 | 0.442 | 5 | us |
 | VBB top plate from VBB, from zero supply | -0.247 | -0.255 | -0.274 | -0.3 | V |
 | VPP top plate over its well, from zero supply | 0.235 | 0.188 | 0.289 | 0.3 | V |
 
-On a 1 us ramp the supply monitor releases only at about the end of the ramp, because its comparator and reference-free detector respond within a few hundred nanoseconds, which is the safe direction. The slower ramps of `make ramps` (10 us, outside CI) are given in the design notes, section 9. The plots below are from the datasheet runs (section 10).
+On a 1 us ramp the supply monitor releases only at about the end of the ramp, because its comparator and reference-free detector respond within a few hundred nanoseconds, which is the safe direction. The slower ramps of `make ramps` (10 us, outside CI) are taken up in the design notes, section 9. The plots below are from the tt runs of the sign-off run in section 11.
 
 ![Clock stops at tt](clock_stop_tt.png)
 
@@ -235,6 +275,8 @@ The plots are made by `scripts/plot_datasheet.py` from the runs of `make datashe
 | `load_step.png` | both loads 50 to 0 uA at 1.0 us and back at 2.0 us, transistors against the model | load_step, model | tt |
 | `model_modes.png` | the model's whole scenario with every change of a pin or load marked | model | tt |
 | `recycle_charge.png` | VDRV charge of five cycles with recycling on and five with it off | recycle | tt |
+| `clock_stop_tt.png` | both rails through the two clock stops and the EN fall, shaded while CLK_OK is low | clock_stop | tt |
+| `supply_ramp_tt.png` | VDD, VPP and VBB through a 1 us supply ramp and the start-up, shaded while VDD_OK is low | supply_ramp | tt |
 
 ![Start-up at each corner](startup_corners.png)
 
@@ -245,6 +287,8 @@ The plots are made by `scripts/plot_datasheet.py` from the runs of `make datashe
 ![Model scenario](model_modes.png)
 
 ![Recycling charge per cycle](recycle_charge.png)
+
+The clock_stop and supply_ramp plots were drawn by the same script from the tt run folders of the `.ci/run` of commit 36d4b79 (section 11), not from `make datasheet`, which draws them from its own runs of those benches.
 
 The load steps of the transistors and of the model are compared below, both at tt, from the runs of `make datasheet` in the work tree on 2026-12-23 at commit fbe9c86, with the switch array extracted and every other block on its schematic. The model's loads are off from 4 to 5 us of its scenario, and the plot shifts that stretch onto the transistor step.
 
@@ -257,14 +301,14 @@ The load steps of the transistors and of the model are compared below, both at t
 
 ## 11 Sign-off run
 
-The figures of sections 4 and 5 are from `.ci/run` at commit ab79c8b, run on 2026-12-23 in a clean clone with the locked limits beside it and an empty HOME, alone on the machine. The run and its results are summarised below.
+The figures of sections 4, 5 and 7 are from `.ci/run` at commit 36d4b79, run on 2026-12-23 in a clean clone with the locked limits beside it and an empty HOME. One other simulation (an 11 CPU-minute supply ramp) shared the machine for part of it. The run and its results are summarised below.
 
 | Item | Result |
 |---|---|
 | exit status | 0 |
-| unit tests | 103 passed |
+| unit tests | 120 passed |
 | Icarus benches around the model | failures 0, reset_unknowns 0 |
-| `signoff run signoff/switch_array.toml` | SIGNOFF PASS: DRC clean in both decks, LVS match, vpp_pump_current 191.6 uA at worst (ss_cold), the planted layout fault caught by LVS |
-| `signoff run signoff/whalepump.toml` | SIGNOFF OPEN: 47 of 50 rows met; recycle_ratio out of reach, model_vpp_cross_2v5 and model_vbb_cross_0v5 open at ss_cold; the three planted faults caught; locked limits equal |
-| CPU time | 118.2 CPU-minutes (117.2 user, 1.0 system) |
-| wall time | 24.2 minutes on 8 cores |
+| `signoff run signoff/switch_array.toml` | SIGNOFF PASS: DRC clean in both decks, LVS match, the planted layout fault caught by LVS |
+| `signoff run signoff/whalepump.toml` | SIGNOFF OPEN: 88 of 90 spec items met; recycle_ratio out of reach (0.847), model_vbb_cross_0v5 open at ss_cold (14.7%); the four planted faults caught; locked limits equal |
+| CPU time | 177.6 CPU-minutes (176.2 user, 1.4 system), over the 130-minute budget |
+| wall time | 35.4 minutes on 8 cores |

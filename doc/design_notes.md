@@ -173,6 +173,7 @@ Each planted fault is a patch in `tests/faults/`, applied by `signoff run` to a 
 | charge_shifter_supply | the level shifter of one VPP charge switch supplied from VDD instead of VH in the top netlist | row model_settle (model) | VPP settling error 17.3% at tt and 29.6% at ss_cold, against 0.5% and 1.3% | caught, 29.4% at ss_cold and 11.3% at the least affected corner, against 1.0% at worst |
 | swapped_gate_lines | gate names of the second VBB switch pair given in the wrong order in the layout script | LVS of the switch array | LVS reports XMG21 and XMN21 wired differently | caught by LVS |
 | skipped_dead_slot | negation of cmp_clk lost in the sequencer's dead-slot condition | row logic_bench (sequencer_sim) | 660,785 failures, against 0 | caught, 660,785 failures |
+| clock_high_timer_phase | the switches of the clock-held-high timer in clock_monitor gated by the inverted clock, as those of the other timer are | row park_delay_high (clock_monitor_block) | not run alone | caught (faults 4 of 4) |
 
 The model fault works because the model's pump deck instantiates its own shifters on VH, so only the top netlist carries the slip. The comparator benches find the trip on the first output edge either way, so that an inverted comparator still yields a trip point and fails its hold check instead of voiding the run.
 
@@ -205,3 +206,25 @@ The figures at ss_cold on both netlists are listed below, with every other block
 | highest bottom plate over VDRV after EN falls (V) | 0.000 | 0.152 | at most 0.3 |
 
 The double count changes the pump current by 0.4% and settling by under 1%. The park figures after EN falls moved the most and stay inside their limits. No tt or ff_hot run and no mismatch sample were made on the corrected netlist.
+
+## 9 Power-up and clock loss
+
+The design is described in `doc/power_up_and_clock_loss.md` and its review in the CL rows of `doc/design_review.rst`. Four helpers worked on it in parallel: a reviewer with no part in the design read the plan change first, and the clock monitor, the supply monitor, and the model with its sequencer benches were each designed in a separate work tree and merged. Their failures are in section 1.
+
+The top plates are held in three new benches on transistors, clock_stop and supply_ramp for the whole generator and gate_sense_block for the sense. The VPP well row of supply_ramp took two attempts, both in section 1: ties from VH through a PMOS left 0.304 V at ff_hot, and native ties from VDD gated by PARK give 0.289 V there, 11 mV inside the limit, at the first transfer after the ramp.
+
+The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Only its ss_cold run was made, on the final design while the last `.ci/run` shared the machine, and its figures are given below; the tt and ff_hot runs were not made.
+
+| Figure | 10 us ramp, ss_cold | Limit |
+|---|---|---|
+| VDD at which the park releases | 1.648 V | |
+| VPP, VBB in their windows after the ramp | 0.383 us, 0.483 us | 5 us |
+| VPP top plate over its well | 0.213 V | 0.3 V |
+| VBB top plate from VBB | -0.849 V | -0.3 V, missed |
+| highest bottom plate over VDRV | 0.282 V | 0.3 V |
+
+The VBB top plate row is missed on the slow ramp, so a ramp from 1 to 10 us is not yet safe at every corner. Its waveforms were not kept, the cause was not traced, and it stands as an open item in the pending list.
+
+Since the park release gained a clock, the model's settling error at ff_hot moved from 0.36% to 8.08% (limit 15%) and its VBB crossing of -0.5 V at ss_cold from 7.2% to 14.7%, while its VPP crossing of 2.5 V at ss_cold came within 1.2%. These shifts were not traced; the model takes the same RTL as the transistors, so the cause lies in how the rails move in the first slots after the release.
+
+The clock monitor's park delay at tt and 1.55 V is 93.4 ns (CLK held low) and 95.9 ns (held high), from a run of its block bench outside CI; the 1.55 V case was not run at ss_cold.
