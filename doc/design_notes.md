@@ -18,6 +18,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | sign-off configuration | vpp_mean, vbb_mean and the start-up rows gave no value at ss_cold and ff_hot | the generated sequencer had only its `netlist` key, and a nominal run away from tt looks for its schematic | `schematic = "build/sequencer.spice"` beside it |
 | top level | with `abstol=1e-10 chgtol=1e-13` added to KLU, VPP climbed to 3.25 V in regulate at tt while VBB still regulated | the looser tolerances upset the VPP loop; the cause was not traced then, and the row on comparator decisions below is the likely one | top-level decks kept the default tolerances and added only `klu` and `bypass=1`, until the row below |
 | standby bench | no figure: a 14 us run held only 5 VPP transfers where 6 were needed, and cost about 20 CPU-minutes | with 5 uA loads each rail transfers only every 2.2 us | charge balance over one clear transfer of each rail in a 2.2 us run (section 3) |
+| top-level decks, run of 56e10cc | regulate at tt (one mismatch sample), startup at tt and the model's start-up voided by "out of range for ^" | the supply monitor's res_xhigh_po divider and bias strings had no nodesets, so the operating-point search drove a poly body out of range, as it once did in the rail dividers | nodesets for both strings at their DC levels in every top-level deck (benches/supply_monitor_nodeset.inc) |
 | standby bench at tt | no figure: the VPP transfer came at 1.93 us, so its window ended after the 2.2 us run | the park release waits one more clock and the monitors move the first transfers | run lengthened to 2.4 us |
 | recycle bench | ratio 0.981 from 5-cycle windows against 0.931 from 10-cycle windows | the rails drift from their preset for about 1.5 us after start, and the windows counted the charge stored on them | rails preset to the free-running levels with recycling (3.457 V, -1.685 V) and the charge left on each rail taken out of its window; 13.83 pC a cycle with recycling, equal to the last cycles of a 2.5 us run with recycling on throughout |
 | startup at ss_cold | VPP peaks at 1.51 V at 0.5 us, then sags to 1.09 V by 2.4 us and never enters its window | the same run with VH saved shows VH falling from 1.61 V to 0.70 V as VPP passes about 1.2 V: the VDD-side selector PMOS (gate at VPP) is off once VPP is within a threshold of VDD, and the VPP-side one waits for VPP a threshold above VDD, so the shifters drain the reservoir | selector with a threshold-matched comparator (row above); VPP settles in 0.61 us at ss_cold and VH stays within 0.09 V of the higher input |
@@ -213,7 +214,7 @@ The design is described in `doc/power_up_and_clock_loss.md` and its review in th
 
 The top plates are held in three new benches on transistors, clock_stop and supply_ramp for the whole generator and gate_sense_block for the sense. The VPP well row of supply_ramp took two attempts, both in section 1: ties from VH through a PMOS left 0.304 V at ff_hot, and native ties from VDD gated by PARK give 0.289 V there, 11 mV inside the limit, at the first transfer after the ramp.
 
-The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Only its ss_cold run was made, on the final design while the last `.ci/run` shared the machine, and its figures are given below; the tt and ff_hot runs were not made.
+The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Only its ss_cold run was made, on the final design while the last `.ci/run` shared the machine, and its figures, on transistors with the switch array extracted and every other block on its schematic, are given below; the tt and ff_hot runs were not made.
 
 | Figure | 10 us ramp, ss_cold | Limit |
 |---|---|---|
@@ -227,4 +228,4 @@ The VBB top plate row is missed on the slow ramp, so a ramp from 1 to 10 us is n
 
 Since the park release gained a clock, the model's settling error at ff_hot moved from 0.36% to 8.08% (limit 15%) and its VBB crossing of -0.5 V at ss_cold from 7.2% to 14.7%, while its VPP crossing of 2.5 V at ss_cold came within 1.2%. These shifts were not traced; the model takes the same RTL as the transistors, so the cause lies in how the rails move in the first slots after the release.
 
-The clock monitor's park delay at tt and 1.55 V is 93.4 ns (CLK held low) and 95.9 ns (held high), from a run of its block bench outside CI; the 1.55 V case was not run at ss_cold.
+The clock monitor's park delay at tt and 1.55 V is 93.4 ns (CLK held low) and 95.9 ns (held high), from a run of its block bench (schematic) outside CI; the 1.55 V case was not run at ss_cold.
