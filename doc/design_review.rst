@@ -156,6 +156,11 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - high
      - every top-level deck and the model's start-up deck give each divider node a nodeset at its DC level for the preset rails; ``make crossings`` runs regulate and startup at the four crossed corners
      - ``make crossings`` of 2026-12-23 at commit 95ce3bd: 40 runs, regulate and startup at every crossed corner gave their figures (design notes, section 5); regulate at ss_cold with ``--at temp=85``: VPP 2.977 to 3.034 V, VBB -1.053 to -0.982 V
+   * - R-14
+     - a parked VBB floats above ground, so later starts take a VBB top plate below -0.3 V; static supply-monitor hysteresis is 25 mV
+     - medium
+     - not fixed; stated
+     - outside CI: -0.85 V at ss_cold (design notes, section 9); open
    * - AR-1
      - recycling attempt 4: the gate-pair share, made only from the two enables, would run with REC_EN low too, so its saving would land in both halves of the comparison and move the ratio from 0.797 to 0.785 only
      - high

@@ -146,6 +146,8 @@ The table below gives every row of the sign-off configuration at each corner. Th
 
 The recycling row is not met. Recycling halves at best the charge of the bottom plates and their parasitics, about 4.5 pC a cycle, while the switch gates and their level shifters draw about 5.6 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and four recorded attempts (`doc/recycling/`) show the row out of reach, so it stays open with its best figure. The model's crossing of -0.5 V (VBB) misses its 5% at ss_cold (14.7%) and stands open too (section 5). The ripple row is a stretch goal, and it is met at every corner.
 
+The start-up rows begin with both rails at 0 V. A parked VBB is not driven, and the VREF divider lifts it above ground until the p-well junctions of the VBB switches conduct, unless the load holds it at ground. A start from such a park fails vbb_plate_startup and bottom_plate_high_startup, and VBB settles later; the window, settling and current rows still hold. Rows vdd_rise, vdd_fall and vdd_hysteresis are taken on the supply monitor's block bench with VDD ramping at 190 mV/us up and 50 mV/us down under 20 mV peak to peak of ripple at 2.5 MHz, so the comparator's delay adds to each trip (section 7).
+
 The drawn switch array has its own sign-off. It has zero DRC errors in the KLayout and Magic decks, matches its schematic in LVS, and its VPP half delivers at least 100 uA into 3.0 V at 10 MHz at every corner (row vpp_pump_current, section 11).
 
 ## 5 Model
@@ -198,7 +200,7 @@ The modes of the generator are given below.
 | Standby | EN high, STBY high | slots of 100 ns, the slot registers clock-gated, 5 uA loads at most |
 | Regulation off | REG_OFF high | every phase runs, the rails rise toward their open-circuit levels |
 | Recycling off | REC_EN low | the drivers hold their plates through the dead slots |
-| Park | EN low, CLK without an edge for the park delay, or VDD below its threshold (section 7) | output switches open, charge and ground switches closed, VPP bottom plates low, VBB bottom plates high |
+| Park | EN low, CLK without an edge for the park delay, or VDD below its threshold (section 7) | output switches open, charge and ground switches closed, VPP bottom plates low, VBB bottom plates high; VBB is not driven |
 
 After EN rises, the sequencer opens the charge and ground switches on the second clock edge, holds every top-plate switch open through the next clock, and starts phase A on the fourth edge. Each pump starts with recycling off and enables it after its comparator first reports the rail beyond target, so that no top plate is pushed beyond its rail while the rails are low. With EN low the VPP precharge keeps VPP at VDD or above.
 
@@ -214,11 +216,13 @@ The thresholds and delays are listed below, from the block benches of the run in
 | park delay, CLK held high | 61.3 | 80.2 | 51.5 | ns |
 | CLK_OK release after the first CLK edge | 0.58 to 0.78 | 0.85 to 1.09 | 0.47 to 0.59 | ns |
 | gate sense enable delay | 16.8 | 19.0 | 16.0 | ns |
-| VDD rising threshold, with mismatch | 1.637 to 1.654 | 1.635 to 1.650 | 1.639 to 1.656 | V |
-| VDD falling threshold, with mismatch | 1.575 to 1.578 | 1.575 to 1.580 | 1.574 to 1.580 | V |
+| VDD rising threshold, 190 mV/us ramp, with mismatch | 1.637 to 1.654 | 1.635 to 1.650 | 1.639 to 1.656 | V |
+| VDD falling threshold, 50 mV/us ramp with 20 mV of ripple, with mismatch | 1.575 to 1.578 | 1.575 to 1.580 | 1.574 to 1.580 | V |
 | VDD_OK rise with VREF at 0 V, with mismatch | 1.35 to 1.39 | 1.49 to 1.52 | 1.25 to 1.26 | V |
 | clock monitor current, clock running | 0.91 | 0.81 | 1.15 | uA |
 | supply monitor current at 1.9 V, with mismatch | 1.48 to 1.57 | 1.24 to 1.34 | 1.78 to 1.88 | uA |
+
+On a slow ramp the trips are set by the string (1.625 V rising, 1.600 V falling), so the static hysteresis is 25 mV, below the 30 mV target.
 
 After the clock returns or VDD passes its rising threshold, the sequencer waits three slot clocks and then starts as from EN, with LOCK low and recycling off until each rail first reaches its target. CLK must be free of runt pulses and extra edges, which the monitor cannot tell from a clock. VREF must be valid before VDD reaches 1.55 V, since a missing reference reads as a low threshold. Without it a second detector built on transistor thresholds still holds the park until VDD reaches the figure in the table. VDRV must ramp with VDD. A comparator that reports a rail beyond target by mistake cannot stall a pump, because four reports in a row inside target (0.2 us in fast mode, 0.8 us in standby) clear that pump's lock and recycling until its next report beyond target.
 
@@ -236,10 +240,10 @@ The whole generator was run on transistors in two benches, with the switch array
 | VDD at which the park releases, 1 us ramp | 1.800 | 1.700 | 1.814 | | V |
 | VPP in its window after the end of the ramp | 0.518 | 0.797 | 0.389 | 5 | us |
 | VBB in its window after the end of the ramp | 0.516 | 0.739 | 0.442 | 5 | us |
-| VBB top plate from VBB, from zero supply | -0.247 | -0.255 | -0.274 | -0.3 | V |
-| VPP top plate over its well, from zero supply | 0.235 | 0.188 | 0.289 | 0.3 | V |
+| VBB top plate from VBB, from zero supply with VBB at 0 V | -0.247 | -0.255 | -0.274 | -0.3 | V |
+| VPP top plate over its well, from zero supply with VBB at 0 V | 0.235 | 0.188 | 0.289 | 0.3 | V |
 
-On a 1 us ramp the supply monitor releases only at about the end of the ramp, because its comparator and reference-free detector respond within a few hundred nanoseconds, which is the safe direction. The slower ramps of `make ramps` (10 us, outside CI) are taken up in the design notes, section 9. The plots below are from the tt runs of the sign-off run in section 11.
+On a 1 us ramp the supply monitor releases only at about the end of the ramp, because its comparator and reference-free detector respond within a few hundred nanoseconds, which is the safe direction. The slower ramps of `make ramps` (10 us, outside CI) fail the VBB top-plate row at tt and ss_cold, as taken up in the design notes, section 9. The plots below are from the tt runs of the sign-off run in section 11.
 
 ![Clock stops at tt](clock_stop_tt.png)
 

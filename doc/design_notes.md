@@ -77,6 +77,8 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | clock_stop bench | the clock stop in a dead slot found recycling closed at tt but not at ss_cold or ff_hot | which dead slot precedes a transfer depends on each corner's decisions | REG_OFF raised for the decision before each stop, so both pumps run next at every corner |
 | clock_stop bench | EN fell 2 ns after a phase edge with no VBB transfer at any corner | the first phase slot after the restart came one clock later than assumed | EN falls 2 ns into that first phase slot, which always runs |
 | supply_ramp at tt | a VPP top plate 0.507 V above its well at the first transfer after a 1 us ramp | parked, each top plate sits near VDD and VPP follows VDD through the precharge, so neither well follower conducts, and the ramp left the well 0.6 V low | well_park ties each well up while parked; first from VH through a PMOS, which left 0.304 V at ff_hot because VH lags VDD by a threshold early in the ramp, then from VDD through a native device gated by PARK: 0.235 V at tt and 0.289 V at ff_hot |
+| start from a park, 10 us supply ramp | a VBB top plate 0.31 to 0.85 V below VBB at the first VBB transfers (section 9) | VBB is not driven in park and floats above ground, and with the p-well above ground the VBB level shifters are at their slowest, so an output switch closes late | not fixed; open in the pending list |
+| supply_monitor | static hysteresis 25 mV against the 30 mV target (section 9) | the string sets trips of 1.625 and 1.600 V; the block bench's faster ramps add the comparator's delay to each trip | not fixed; open in the pending list |
 | model, sequencer bench | a 1 us clock stop reported no release | the bench waited from the previous release, before run_ok rose | the wait counts from the end of the park |
 | model, sequencer bench | with the skipped-dead-slot fault the simulation never ended | an unbounded wait for cmp_clk in the false-report case | waits bounded to 40 periods, with a failure reported |
 
@@ -214,7 +216,7 @@ The design is described in `doc/power_up_and_clock_loss.md` and its review in th
 
 The top plates are held in three new benches on transistors, clock_stop and supply_ramp for the whole generator and gate_sense_block for the sense. The VPP well row of supply_ramp took two attempts, both in section 1: ties from VH through a PMOS left 0.304 V at ff_hot, and native ties from VDD gated by PARK give 0.289 V there, 11 mV inside the limit, at the first transfer after the ramp.
 
-The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Only its ss_cold run was made, on the final design while the last `.ci/run` shared the machine, and its figures, on transistors with the switch array extracted and every other block on its schematic, are given below; the tt and ff_hot runs were not made.
+The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Its ss_cold run, on transistors with the switch array extracted and every other block on its schematic, gave the figures below; a tt run on the same design took a VBB top plate 0.62 V below VBB, and the ff_hot run was not made.
 
 | Figure | 10 us ramp, ss_cold | Limit |
 |---|---|---|
@@ -224,7 +226,20 @@ The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at ea
 | VBB top plate from VBB | -0.849 V | -0.3 V, missed |
 | highest bottom plate over VDRV | 0.282 V | 0.3 V |
 
-The VBB top plate row is missed on the slow ramp, so a ramp from 1 to 10 us is not yet safe at every corner. Its waveforms were not kept, the cause was not traced, and it stands as an open item in the pending list.
+The VBB top plate row fails on the 10 us ramp at tt as well as at ss_cold, because VBB floats above ground while the pumps stay parked. The pumps stay parked until VDD_OK rises, and in the park VBB is not driven: the divider from VREF to VBB lifts it above ground until the p-well junctions of the VBB switches, whose top plates the park ties to VSS, conduct. A load that holds VBB at ground prevents it; a current-source load only speeds it up. The first VBB transfers then begin with the p-well above ground, where the VBB level shifters are slowest, so an output switch closes late and the falling bottom plate drives its floating top plate below VBB. A 10 us ramp is therefore not safe at tt or ss_cold, and it stands as an open item in the pending list.
+
+A start with EN raised after a long park fails in the same way. The runs below, outside CI on the same design, are on transistors with the switch array extracted and every other block on its schematic, in fast mode with 50 uA and 200 pF on each rail (loads falling to zero at 0 V), CLK, EN and the static pins through 100 ohm with 0.3 ns edges, VREF 1.2 V through 1 kohm and the supplies through 1 ohm; EN rose from the parked operating point, with VBB at +0.28 to +0.5 V.
+
+| Figure | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|
+| VBB top plate from VBB, start-up | -0.39 V | -0.85 V | -0.31 V | -0.3 V, missed |
+| highest bottom plate over VDRV, start-up | 0.32 V | 0.24 V | 0.28 V | 0.3 V, missed at tt |
+| VPP top plate over its well, start-up | 0.23 V | 0.30 V | 0.26 V | 0.3 V |
+| VBB settling from enable | 0.54 us | 0.59 us | 0.54 us | 5 us |
+
+Every window, settling and current row held in these runs. At ss_cold, resistive loads that hold the parked VBB at ground gave -0.18 V and 0.44 us, and a start from both rails at 0 V gave -0.18 V, a bottom plate 0.24 V over VDRV, the VPP top plate 0.18 V over its well and 0.44 us, close to the figures of the startup bench, which starts from both rails at 0 V. A 100 ns ramp at ff_hot from a supply at zero with VREF present took a VBB top plate 0.33 V below VBB.
+
+The supply monitor's thresholds in the sign-off rows are taken on its block bench, with VDD ramping at 190 mV/us up and 50 mV/us down under 20 mV peak to peak of ripple at 2.5 MHz, where the comparator's delay adds to each trip. Its string sets trips of 1.625 V rising and 1.600 V falling, 25 mV apart. Ramps of 2 to 4 mV/us on the block schematic, outside CI, at tt, ss_cold and ff_hot with six mismatch samples each, gave rising trips of 1.623 to 1.632 V, falling trips of 1.596 to 1.604 V and a hysteresis of 26.8 to 28.9 mV, below the 30 mV target of the plan; at two of the six tt samples VDD_OK also toggled twice more within 5 ns of a trip, which the release synchroniser absorbs. It stands as an open item in the pending list.
 
 Since the park release gained a clock, the model's settling error at ff_hot moved from 0.36% to 8.08% (limit 15%) and its VBB crossing of -0.5 V at ss_cold from 7.2% to 14.7%, while its VPP crossing of 2.5 V at ss_cold came within 1.2%. These shifts were not traced; the model takes the same RTL as the transistors, so the cause lies in how the rails move in the first slots after the release.
 

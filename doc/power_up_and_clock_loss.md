@@ -2,14 +2,14 @@
 
 ## 1 Design
 
-The generator parks its pumps whenever it cannot run them safely: when EN is low, when no CLK edge has arrived for a set time, and while VDD is below its range. Park is the disable state of the plan (Disable section): every output switch open, every charge and ground switch closed, the VPP bottom plates driven low and the VBB bottom plates driven high. A parked top plate is tied to VDD or VSS and its bottom plate is driven, so no top plate floats and no junction is forward-biased while the park lasts and the supplies stay up.
+The generator parks its pumps whenever it cannot run them safely: when EN is low, when no CLK edge has arrived for a set time, and while VDD is below its range. Park is the disable state of the plan (Disable section): every output switch open, every charge and ground switch closed, the VPP bottom plates driven low and the VBB bottom plates driven high. A parked top plate is tied to VDD or VSS and its bottom plate is driven, so no top plate floats while the park lasts. VBB itself is not driven, and the VREF divider lifts it until the p-well junctions of the VBB ground switches conduct, unless the load holds it at ground.
 
 Two small analog blocks report the two new conditions to the sequencer, and a third senses the output-switch gates for the second step of the park.
 
 | Cell | Supply | Content | Target |
 |---|---|---|---|
 | clock_monitor | VDD | Schmitt input buffer, two edge-restarted timers (one discharged while CLK is high, one while it is low), each a weak current into a small capacitor with a Schmitt trigger; CLK_OK falls when either timer expires | no CLK edge for 40 to 100 ns parks, at every corner; never trips on a running 40 MHz clock with 40/60 duty; a CLK held at mid-rail parks; at most 1.5 uA |
-| supply_monitor | VDD | res_xhigh_po divider of VDD against VREF in a continuous-time comparator with hysteresis, ANDed with a threshold-voltage detector that needs no reference; output low from VDD = 0 | VDD_OK rises between 1.60 and 1.68 V and falls at 1.55 V or above, at least 30 mV lower, with mismatch; with VREF missing or following VDD it stays low below 1.0 V; at most 2.5 uA |
+| supply_monitor | VDD | res_xhigh_po divider of VDD against VREF in a continuous-time comparator with hysteresis, ANDed with a threshold-voltage detector that needs no reference; output low from VDD = 0 | VDD_OK rises between 1.60 and 1.68 V and falls at 1.55 V or above, at least 30 mV lower (not met on a slow ramp, where the string sets 25 mV), with mismatch; with VREF missing or following VDD it stays low below 1.0 V; at most 2.5 uA |
 | well_park | VDD | a native device from VDD to each VPP switch well, gated by PARK | wells held up with their top plates while parked, so the first transfer after a supply ramp finds them there; off outside the park |
 | gate_sense | VDD, VH, VBB | a park enable that asserts about 16 ns after PARK and releases at once, and CMOS gates sensing both VPP output-switch gates against VH and both VBB output-switch gates against VBB | GATES_OFF high only in park, after the enable delay, with all four output-switch gates within one thick-oxide threshold of their off levels; no static current |
 
@@ -34,7 +34,7 @@ The delay is set by the case that needs it soonest. A clock that stops low in th
 
 ## 4 Low supply
 
-VDD_OK is low while VDD is below the rising threshold, so the sequencer stays in reset and the pumps stay parked through any ramp, however slow. The main detector compares a divider of VDD with VREF, so its threshold is as accurate as VREF and the resistor ratio. A VREF that is missing, late or following VDD reads as a low threshold, so a second detector built on transistor thresholds alone holds VDD_OK low below about 1.0 V at every corner, and the datasheet asks for VREF to be valid before VDD reaches 1.55 V. The falling threshold stays at 1.55 V or above, so the pumps never run far below the specified 1.7 V, and the hysteresis rejects ripple and load steps on VDD below about 30 mV. A supply that dips below the falling threshold parks the pumps, and when it returns they start again as from EN. The plate drivers' VDRV must ramp with VDD, as the Ports section of the plan requires.
+VDD_OK is low while VDD is below the rising threshold, so the sequencer stays in reset and the pumps stay parked through any ramp, however slow. The main detector compares a divider of VDD with VREF, so its threshold is as accurate as VREF and the resistor ratio. A VREF that is missing, late or following VDD reads as a low threshold, so a second detector built on transistor thresholds alone holds VDD_OK low below about 1.0 V at every corner, and the datasheet asks for VREF to be valid before VDD reaches 1.55 V. The falling threshold stays at 1.55 V or above, so the pumps never run far below the specified 1.7 V, and the hysteresis rejects ripple and load steps on VDD below about 25 mV. A supply that dips below the falling threshold parks the pumps, and when it returns they start again as from EN. The plate drivers' VDRV must ramp with VDD, as the Ports section of the plan requires.
 
 No state that the sequencer keeps can be set by a comparator decision taken before VDD and VH are valid, because reset holds until VDD_OK rises and VH follows VDD through the boost supply's precharge device from the first volt.
 
