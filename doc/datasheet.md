@@ -146,7 +146,7 @@ The table below gives every row of the sign-off configuration at each corner. Th
 
 The recycling row is not met. Recycling halves at best the charge of the bottom plates and their parasitics, about 4.5 pC a cycle, while the switch gates and their level shifters draw about 5.6 pC a cycle from VH and VBB, which the pumps refill from VDRV. The charge budget and four recorded attempts (`doc/recycling/`) show the row out of reach, so it stays open with its best figure. The model's crossing of -0.5 V (VBB) misses its 5% at ss_cold (14.7%) and stands open too (section 5). The ripple row is a stretch goal, and it is met at every corner.
 
-The start-up rows begin with both rails at 0 V. A parked VBB is not driven, and the VREF divider lifts it above ground until the p-well junctions of the VBB switches conduct, unless the load holds it at ground. A start from such a park fails vbb_plate_startup and bottom_plate_high_startup, and VBB settles later; the window, settling and current rows still hold. Rows vdd_rise, vdd_fall and vdd_hysteresis are taken on the supply monitor's block bench with VDD ramping at 190 mV/us up and 50 mV/us down under 20 mV peak to peak of ripple at 2.5 MHz, so the comparator's delay adds to each trip (section 7).
+The start-up rows begin with both rails at 0 V. A parked VBB is not driven, and the VREF divider lifts it above ground until the p-well junctions of the VBB switches conduct, unless the load holds it at ground. A start from such a park fails vbb_plate_startup and bottom_plate_high_startup, and VBB settles later; the window, settling and current rows still hold (runs outside CI, design notes, section 9). Rows vdd_rise, vdd_fall and vdd_hysteresis are taken on the supply monitor's block bench with VDD ramping at 190 mV/us up and 50 mV/us down under 20 mV peak to peak of ripple at 2.5 MHz, so the comparator's delay adds to each trip (section 7).
 
 The drawn switch array has its own sign-off. It has zero DRC errors in the KLayout and Magic decks, matches its schematic in LVS, and its VPP half delivers at least 100 uA into 3.0 V at 10 MHz at every corner (row vpp_pump_current, section 11).
 
