@@ -220,7 +220,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - the new benches add about 30 CPU-minutes to CI
      - medium
      - the stops last only what each case needs, one 2.5 us clock_stop run holds both stops and the EN fall, and the supply ramp is 1 us in CI (10 us in make ramps)
-     - whole .ci/run of 36d4b79: 177.6 CPU-minutes with one other simulation sharing the machine, 159.7 alone for 56e10cc; over the 130 budget, open (pending list)
+     - whole .ci/run of 36d4b79: 177.6 CPU-minutes with one other simulation sharing the machine, 159.7 alone for 56e10cc; 341.0 alone for d756754 (documents changed only) on 2026-12-24; over the 130 and 150 budgets, open (pending list)
    * - CL-8
      - a pull-down that is on at any VDD is not on below its threshold, fights the pull-up when VDD_OK is high, and a hysteresis switch near the tap lacks gate drive
      - low

@@ -316,3 +316,5 @@ The figures of sections 4, 5 and 7 are from `.ci/run` at commit 36d4b79, run on 
 | `signoff run signoff/whalepump.toml` | SIGNOFF OPEN: 88 of 90 spec items met; recycle_ratio out of reach (0.847), model_vbb_cross_0v5 open at ss_cold (14.7%); the four planted faults caught; locked limits equal |
 | CPU time | 177.6 CPU-minutes (176.2 user, 1.4 system), over the 130-minute budget |
 | wall time | 35.4 minutes on 8 cores |
+
+A later `.ci/run` of commit d756754, which changed documents only, ran on 2026-12-24 in a clean clone with an empty HOME and nothing else on the machine. It exited 0 with the same verdicts, 120 unit tests passed, and every table figure of sections 4 and 5 equal to the run above, as `scripts/datasheet_tables.py` rewrote them. It took 341.0 CPU-minutes (339.2 user, 2.0 system) and 60.8 minutes on 8 cores, over the 150-minute budget of the project.
