@@ -46,9 +46,9 @@ The datasheet, `doc/datasheet.md`, gives every row at every corner, the model an
 | VPP top plate over its well, start-up | 0.3 V | 0.238 V | ff_hot | transistors | met |
 | current the drawn VPP pump delivers into 3.0 V | 100 uA | 191.6 uA | ss_cold | extracted switch array | met |
 
-The figures above are from `.ci/run` at commit ab79c8b, before the park on clock loss and low supply. The last run, of commit 36d4b79 in a clean clone with an empty HOME on 2026-12-23, exited 0 with SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator: 88 of its 90 rows met and its four planted faults caught. The two open rows stand in `signoff/pending`: the recycling ratio (0.847, out of reach by the charge budget and four recorded attempts in `doc/recycling/`) and the model's VBB crossing of -0.5 V at ss_cold (14.7%). In that run, on transistors with the switch array extracted and every other block on its schematic, VPP ranged 2.949 to 3.082 V and VBB -1.074 to -0.962 V with mismatch, idd_fast was 209.0 uA and idd_standby 33.5 uA. A stopped clock parks the pumps within 50.6 to 80.2 ns, a supply ramp holds them parked until VDD reaches 1.64 V, and every top plate stays within 0.3 V at every corner in both benches, which start with VBB at -1.02 V (clock_stop) or at 0 V (supply_ramp), not from a park in which VBB has floated above ground (datasheet, section 7). The run took 177.6 CPU-minutes and 35.4 minutes on 8 cores, over the 130-minute budget. A later run of commit d756754 (documents changed only) in a clean clone with an empty HOME on 2026-12-24 exited 0 with every figure equal, and took 341.0 CPU-minutes and 60.8 minutes on 8 cores, over the 150-minute budget of the project. A 10 us supply ramp, outside CI, takes a VBB top plate 0.849 V below VBB at ss_cold and 0.62 V below it at tt, because VBB floats above ground while the pumps stay parked; it is open (`doc/design_notes.md`, section 9). The monitors' thresholds and delays come from their block benches on schematics in the same run.
+The figures above are from `.ci/run` at commit ab79c8b, before the park on clock loss and low supply. The last run, of commit 36d4b79 in a clean clone with an empty HOME on 2026-12-23, exited 0 with SIGNOFF PASS for the switch array and SIGNOFF OPEN for the generator: 88 of its 90 rows met and its four planted faults caught. The two open rows stand in `signoff/pending`: the recycling ratio (0.847, out of reach by the charge budget and four recorded attempts in `doc/recycling/`) and the model's VBB crossing of -0.5 V at ss_cold (14.7%). In that run, on transistors with the switch array extracted and every other block on its schematic, VPP ranged 2.949 to 3.082 V and VBB -1.074 to -0.962 V with mismatch, idd_fast was 209.0 uA and idd_standby 33.5 uA. A stopped clock parks the pumps within 50.6 to 80.2 ns, a supply ramp holds them parked until VDD reaches 1.64 V, and every top plate stays within 0.3 V at every corner in both benches, which start with VBB at -1.02 V (clock_stop) or at 0 V (supply_ramp), not from a park in which VBB has floated above ground (datasheet, section 7). The run took 177.6 CPU-minutes and 35.4 minutes on 8 cores, over the 130-minute budget. A later run of commit d756754 (documents changed only) in a clean clone with an empty HOME on 2026-12-24 exited 0 with every figure equal, and took 341.0 CPU-minutes and 60.8 minutes on 8 cores, over the 150-minute budget of the project. A 10 us supply ramp, run outside CI on transistors with the switch array extracted, takes a VBB top plate 0.849 V below VBB at ss_cold and 0.62 V below it at tt, because VBB floats above ground while the pumps stay parked; it is open (`doc/design_notes.md`, section 9). The monitors' thresholds and delays come from their block benches on schematics in the same run.
 
-Every project excursion row lies inside its limit at every corner in its bench, at least 30 mV inside except vbb_plate_ramp (25.7 mV) and vpp_well_ramp (11.5 mV), both at ff_hot in the run of 36d4b79; a start from a park in which VBB has floated above ground fails the VBB top-plate row (datasheet, section 4). The extraction counts each MIM capacitor about 4% high, because the kit's Magic technology file orders the MIM plane after metal4 (`make mim-check`, design notes, section 8). The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
+Every project excursion row lies inside its limit at every corner in its bench, at least 30 mV inside except vbb_plate_ramp (25.7 mV) and vpp_well_ramp (11.5 mV), both at ff_hot on transistors in the run of 36d4b79; a start from a park in which VBB has floated above ground fails the VBB top-plate row (datasheet, section 4). The extraction counts each MIM capacitor about 4% high, because the kit's Magic technology file orders the MIM plane after metal4 (`make mim-check`, design notes, section 8). The design failures met so far are in `doc/design_notes.md`, and the review findings with their runs are in `doc/design_review.rst`. `doc/regulate_tt.png` shows both rails in the regulate run at tt, as `make sim` writes it.
 
 ## 3 Use
 

@@ -237,7 +237,7 @@ A start with EN raised after a long park fails in the same way. The runs below, 
 | VPP top plate over its well, start-up | 0.23 V | 0.30 V | 0.26 V | 0.3 V |
 | VBB settling from enable | 0.54 us | 0.59 us | 0.54 us | 5 us |
 
-Every window, settling and current row held in these runs. At ss_cold, resistive loads that hold the parked VBB at ground gave -0.18 V and 0.44 us, and a start from both rails at 0 V gave -0.18 V, a bottom plate 0.24 V over VDRV, the VPP top plate 0.18 V over its well and 0.44 us, close to the figures of the startup bench, which starts from both rails at 0 V. A 100 ns ramp at ff_hot from a supply at zero with VREF present took a VBB top plate 0.33 V below VBB.
+Every window, settling and current row held in these runs. At ss_cold, resistive loads that hold the parked VBB at ground gave -0.18 V and 0.44 us, and a start from both rails at 0 V gave -0.18 V, a bottom plate 0.24 V over VDRV, the VPP top plate 0.18 V over its well and 0.44 us, close to the figures of the startup bench, which starts from both rails at 0 V. A 100 ns ramp at ff_hot from a supply at zero with VREF present, outside CI, took a VBB top plate 0.33 V below VBB, past the -0.3 V limit.
 
 The supply monitor's thresholds in the sign-off rows are taken on its block bench, with VDD ramping at 190 mV/us up and 50 mV/us down under 20 mV peak to peak of ripple at 2.5 MHz, where the comparator's delay adds to each trip. Its string sets trips of 1.625 V rising and 1.600 V falling, 25 mV apart. Ramps of 2 to 4 mV/us on the block schematic, outside CI, at tt, ss_cold and ff_hot with six mismatch samples each, gave rising trips of 1.623 to 1.632 V, falling trips of 1.596 to 1.604 V and a hysteresis of 26.8 to 28.9 mV, below the 30 mV target of the plan; at two of the six tt samples VDD_OK also toggled twice more within 5 ns of a trip, which the release synchroniser absorbs. It stands as an open item in the pending list.
 
