@@ -160,7 +160,7 @@ The table keeps each finding, its fix, and the run that covers it. DR rows come 
      - a parked VBB floats above ground, so later starts take a VBB top plate below -0.3 V; static supply-monitor hysteresis is 25 mV
      - medium
      - not fixed; stated
-     - outside CI: -0.85 V at ss_cold (design notes, section 9); open
+     - outside CI, transistors: -0.85 V at ss_cold (design notes, section 9); open
    * - AR-1
      - recycling attempt 4: the gate-pair share, made only from the two enables, would run with REC_EN low too, so its saving would land in both halves of the comparison and move the ratio from 0.797 to 0.785 only
      - high

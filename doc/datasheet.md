@@ -222,7 +222,7 @@ The thresholds and delays are listed below, from the block benches of the run in
 | clock monitor current, clock running | 0.91 | 0.81 | 1.15 | uA |
 | supply monitor current at 1.9 V, with mismatch | 1.48 to 1.57 | 1.24 to 1.34 | 1.78 to 1.88 | uA |
 
-On a slow ramp the trips are set by the string (1.625 V rising, 1.600 V falling), so the static hysteresis is 25 mV, below the 30 mV target.
+On a slow ramp the trips are set by the string (1.625 V rising, 1.600 V falling), so the static hysteresis is 25 mV, below the 30 mV target (block schematic, ramps of 2 to 4 mV/us outside CI, design notes, section 9).
 
 After the clock returns or VDD passes its rising threshold, the sequencer waits three slot clocks and then starts as from EN, with LOCK low and recycling off until each rail first reaches its target. CLK must be free of runt pulses and extra edges, which the monitor cannot tell from a clock. VREF must be valid before VDD reaches 1.55 V, since a missing reference reads as a low threshold. Without it a second detector built on transistor thresholds still holds the park until VDD reaches the figure in the table. VDRV must ramp with VDD. A comparator that reports a rail beyond target by mistake cannot stall a pump, because four reports in a row inside target (0.2 us in fast mode, 0.8 us in standby) clear that pump's lock and recycling until its next report beyond target.
 

@@ -77,7 +77,7 @@ Each failure met while designing is listed below with its cause and fix. Figures
 | clock_stop bench | the clock stop in a dead slot found recycling closed at tt but not at ss_cold or ff_hot | which dead slot precedes a transfer depends on each corner's decisions | REG_OFF raised for the decision before each stop, so both pumps run next at every corner |
 | clock_stop bench | EN fell 2 ns after a phase edge with no VBB transfer at any corner | the first phase slot after the restart came one clock later than assumed | EN falls 2 ns into that first phase slot, which always runs |
 | supply_ramp at tt | a VPP top plate 0.507 V above its well at the first transfer after a 1 us ramp | parked, each top plate sits near VDD and VPP follows VDD through the precharge, so neither well follower conducts, and the ramp left the well 0.6 V low | well_park ties each well up while parked; first from VH through a PMOS, which left 0.304 V at ff_hot because VH lags VDD by a threshold early in the ramp, then from VDD through a native device gated by PARK: 0.235 V at tt and 0.289 V at ff_hot |
-| start from a park, 10 us supply ramp | a VBB top plate 0.31 to 0.85 V below VBB at the first VBB transfers (section 9) | VBB is not driven in park and floats above ground, and with the p-well above ground the VBB level shifters are at their slowest, so an output switch closes late | not fixed; open in the pending list |
+| start from a park, 10 us supply ramp | a VBB top plate 0.31 to 0.85 V below VBB at the first VBB transfers (section 9) | VBB floats above ground while parked, so the first VBB output switch closes late (section 9) | not fixed; open in the pending list |
 | supply_monitor | static hysteresis 25 mV against the 30 mV target (section 9) | the string sets trips of 1.625 and 1.600 V; the block bench's faster ramps add the comparator's delay to each trip | not fixed; open in the pending list |
 | model, sequencer bench | a 1 us clock stop reported no release | the bench waited from the previous release, before run_ok rose | the wait counts from the end of the park |
 | model, sequencer bench | with the skipped-dead-slot fault the simulation never ended | an unbounded wait for cmp_clk in the false-report case | waits bounded to 40 periods, with a failure reported |
@@ -216,7 +216,7 @@ The design is described in `doc/power_up_and_clock_loss.md` and its review in th
 
 The top plates are held in three new benches on transistors, clock_stop and supply_ramp for the whole generator and gate_sense_block for the sense. The VPP well row of supply_ramp took two attempts, both in section 1: ties from VH through a PMOS left 0.304 V at ff_hot, and native ties from VDD gated by PARK give 0.289 V there, 11 mV inside the limit, at the first transfer after the ramp.
 
-The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Its ss_cold run, on transistors with the switch array extracted and every other block on its schematic, gave the figures below; a tt run on the same design took a VBB top plate 0.62 V below VBB, and the ff_hot run was not made.
+The CI ramp lasts 1 us. `make ramps` runs the same bench with a 10 us ramp at each corner, outside CI. Its ss_cold run, on transistors with the switch array extracted and every other block on its schematic, gave the figures below; a tt run on the same design and views took a VBB top plate 0.62 V below VBB, and the ff_hot run was not made.
 
 | Figure | 10 us ramp, ss_cold | Limit |
 |---|---|---|
